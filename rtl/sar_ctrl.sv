@@ -153,10 +153,10 @@ module sar_ctrl (
     logic tracking_next;
     logic compare_next;
 
-    assign tracking_next = (mode == MODE_IDLE)
-                        || (phase < PHASE_TRACK_LAST)
-                        || ((mode == MODE_CONVERT) && (phase == PHASE_OUTPUT))
-                        || burst_frame_end;
+    // The switch tracks only inside a frame, from the falling edge of clock
+    // 0 to that of clock 2. In reset and idle it holds, which keeps its
+    // boost capacitor charged for the first frame.
+    assign tracking_next = (mode != MODE_IDLE) && (phase < PHASE_TRACK_LAST);
 
     assign compare_next  = ((mode == MODE_CONVERT) && (phase >= PHASE_TRACK_LAST)
                                                    && (phase <  PHASE_LAST))
@@ -164,7 +164,7 @@ module sar_ctrl (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample <= 1'b1;
+            sample <= 1'b0;
             cmp_en <= 1'b0;
         end else begin
             sample <= tracking_next;

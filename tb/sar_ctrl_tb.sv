@@ -82,7 +82,7 @@ module sar_ctrl_tb;
                            sample, sel_in, sel_test, cmp_en,
                            ctlp_h, ctlp_l, ctlp_0, ctln_h, ctln_l, ctln_0};
 
-    localparam logic [53:0] RESET_VALUE = {10'd0, 6'd0, 4'b1100,
+    localparam logic [53:0] RESET_VALUE = {10'd0, 6'd0, 4'b0100,
                                            8'hff, 8'h00, 1'b1,
                                            8'hff, 8'h00, 1'b1};
 
@@ -263,14 +263,14 @@ module sar_ctrl_tb;
             end
             if (n == 0 && !hold_soc) fork release_soc(); join_none
             if (n == soc_clock)      fork begin @(negedge clk_ref) soc = 1'b1; release_soc(); end join_none
-            check(sample  == (n <= 2),            $sformatf("%s: sample in clock %0d high phase", name, n));
+            check(sample  == (n == 1 || n == 2),   $sformatf("%s: sample in clock %0d high phase", name, n));
             check(cmp_en  == (n >= 3 && n <= 12), $sformatf("%s: cmp_en in clock %0d high phase", name, n));
             check(sel_in && !sel_test,            $sformatf("%s: input select in clock %0d", name, n));
             check(eoc     == (n == 13),           $sformatf("%s: eoc in clock %0d", name, n));
             if (n > 0)
                 check(!tm_strobe,                 $sformatf("%s: tm_strobe in a conversion", name));
             #(PERIOD / 2.0);
-            check(sample  == (n <= 1 || n == 13), $sformatf("%s: sample in clock %0d low phase", name, n));
+            check(sample  == (n <= 1),            $sformatf("%s: sample in clock %0d low phase", name, n));
             check(cmp_en  == (n >= 2 && n <= 11), $sformatf("%s: cmp_en in clock %0d low phase", name, n));
             if (n == 13)
                 check(midscale, $sformatf("%s: CDAC not at midscale in clock 13", name));
@@ -318,7 +318,7 @@ module sar_ctrl_tb;
                 if (f == count) break;
 
                 // Frame timeline
-                check(sample == (n <= 2),    $sformatf("%s: sample in frame %0d clock %0d", name, f, n));
+                check(sample == (n == 1 || n == 2), $sformatf("%s: sample in frame %0d clock %0d", name, f, n));
                 check(cmp_en == (n == 3),    $sformatf("%s: cmp_en in frame %0d clock %0d", name, f, n));
                 check(sel_test && !sel_in,   $sformatf("%s: input select in frame %0d", name, f));
                 check(midscale,              $sformatf("%s: CDAC moved in frame %0d", name, f));
@@ -328,7 +328,7 @@ module sar_ctrl_tb;
                 if (hold_soc && f == count - 1 && n == 3)
                     test = next_test;
                 #(PERIOD / 2.0);
-                check(sample == (n <= 1 || n == 3), $sformatf("%s: sample low phase frame %0d clock %0d", name, f, n));
+                check(sample == (n <= 1),    $sformatf("%s: sample low phase frame %0d clock %0d", name, f, n));
                 check(cmp_en == (n == 2),    $sformatf("%s: cmp_en low phase frame %0d clock %0d", name, f, n));
             end
         end
@@ -351,7 +351,7 @@ module sar_ctrl_tb;
         check(compare_count == compares, $sformatf("%s: comparator clocked", name));
         check(eoc_count == eocs,         $sformatf("%s: unexpected eoc", name));
         check(strobe_count == strobes,   $sformatf("%s: unexpected tm_strobe", name));
-        check(sample && sel_in && midscale, $sformatf("%s: not idle", name));
+        check(!sample && sel_in && midscale, $sformatf("%s: not idle", name));
     endtask
 
     task automatic finish_run();
