@@ -8,7 +8,7 @@ RUNS    = build/signoff/thole_sar.sim.$(1)/spec/$(1)
 CORNERS = tt ss_cold ff_hot
 SEED   ?= 7
 
-.PHONY: all typ corners offset testmode logic check clean
+.PHONY: all typ corners offset testmode crossings logic check clean
 
 all: build/sar_ctrl.vvp
 
@@ -38,6 +38,20 @@ offset:
 
 testmode: build/sar_ctrl.vvp
 	$(SIM) testmode --corner tt
+
+# Block benches at the range crossings, outside CI
+CROSS_BENCHES = switch vtc_op decide cdac_step
+CROSS_CORNERS = ss_cold_rc_typ ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
+
+crossings:
+	mkdir -p build
+	rm -f build/crossings.log
+	for bench in $(CROSS_BENCHES); do \
+	  for corner in $(CROSS_CORNERS); do \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 || exit 1; \
+	  done; \
+	done
+	grep -v '^Not a sign-off' build/crossings.log
 
 # Self-checking controller bench, prints failures and unknown outputs
 logic: build/sar_ctrl_tb.vvp

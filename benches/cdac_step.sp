@@ -33,6 +33,15 @@ rin    vin_src  vin    100
 xsw    vin  vin  top  vdd  0  0  vdd  0  sample_switch
 .ic v(top)=0.6
 
+* next stage, the comparator core in its reset phase (clock low), as it is
+* while the CDAC steps, with its bias. The other input sits at midscale.
+xbias  vbn   vdd  0  bias
+vclk   clk_src  0  0
+rclk   clk_src  clk  100
+vref2  other_src  0  0.6
+rother other_src  other  100
+xcore  top  other  clk  vbn  outp  outn  valid  vdd  0  comparator_core
+
 * AC probe for the top-plate capacitance
 iprobe 0  top  dc 0 ac 1
 

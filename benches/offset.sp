@@ -106,7 +106,9 @@ end
 if fail = 0
   let vos_mv = 1e3*vfound[0]
   let repeat_diff_mv = 1e3*abs(vfound[0] - vfound[1])
+  let vos_abs_mv = abs(vos_mv)
   echo "vos_mv = $&vos_mv"
+  echo "vos_abs_mv = $&vos_abs_mv"
   echo "repeat_diff_mv = $&repeat_diff_mv"
 else
   echo "offset: a decision was unresolved at its read time"
