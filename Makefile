@@ -7,10 +7,11 @@ SIM     = signoff sim $(CONFIG)
 RUNS    = build/signoff/thole_sar.sim.$(1)/spec/$(1)
 CORNERS = tt ss_cold ff_hot
 SEED   ?= 7
+MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typ corners offset testmode logic check clean
+.PHONY: all layout core plot typ corners offset testmode logic check clean
 
-all: build/sar_ctrl.vvp
+all: build/sar_ctrl.vvp layout
 
 # Controller for ngspice d_cosim
 build/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
@@ -20,6 +21,20 @@ build/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 build/sar_ctrl_tb.vvp: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# Comparator core layout, drawn afresh on every call
+layout:
+	rm -f build/layout/comparator_core.gds
+	mkdir -p build/layout
+	$(MAGIC) layout/comparator_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/comparator_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# DRC, LVS, extraction and the decide row on the drawn core
+core: layout
+	signoff run signoff/comparator_core.toml
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/comparator_core.gds doc/comparator_core_layout.png
 
 # Eight DC levels at typical
 typ: build/sar_ctrl.vvp

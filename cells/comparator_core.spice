@@ -8,7 +8,7 @@
 * The stop input is the other side's latch node. It stays high until that
 * side wins, then cuts this discharge and pulls x back to vdd, so a losing
 * detector never idles at its trip point.
-.subckt comparator_channel x in clk_v stop vbn vdd vss
+.subckt comparator_channel x in clk_v stop vbn src vdd vss
 * precharge and restore
 xmpre  x     clk_v  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmres  x     stop   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
@@ -30,6 +30,8 @@ xmin1  drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=6     l=2     ad=1.74  
 xmin2  drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=6     l=2     ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * clock switch, wide for a drop of a few mV
+* The two channels share one source strip, so the two clock switches are
+* in parallel on it.
 xmclk  src   clk_v  vss  vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
 .ends comparator_channel
 
@@ -103,12 +105,8 @@ xclk3  clk_l   clk_vb vdd  vss  comparator_inv
 xclk4  clk_vb  clk_v  vdd  vss  comparator_inv
 
 * discharge channels
-xchp   xp  inp  clk_v  wonn_b  vbn  vdd  vss  comparator_channel
-xchn   xn  inn  clk_v  wonp_b  vbn  vdd  vss  comparator_channel
-
-* wire loads, channel to detector, estimated
-cwxp   xp  vss  2f
-cwxn   xn  vss  2f
+xchp   xp  inp  clk_v  wonn_b  vbn  src  vdd  vss  comparator_channel
+xchn   xn  inn  clk_v  wonp_b  vbn  src  vdd  vss  comparator_channel
 
 * threshold detectors
 xdetp  xp  detp  vdd  vss  comparator_detector
