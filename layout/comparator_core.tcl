@@ -27,7 +27,7 @@ proc rect {layer x0 y0 x1 y1} {
         set x0 [expr {-$x1}]
         set x1 [expr {-$t}]
     }
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
 }
 
@@ -439,7 +439,7 @@ foreach {net channel} $ports {
     lassign $extent($channel,$net) x0 x1
     set x [expr {($x0 + $x1) / 2.0}]
     set y $tracky($channel,$net)
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $net c metal2
     port make
 }
