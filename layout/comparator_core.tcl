@@ -181,13 +181,13 @@ proc total {elements} {
 
 set pitch 0.5
 set row1 0.0
-set base1 9.2
-set row2 16.5
-set base2 19.5
+set base1 4.6
+set row2 11.9
+set base2 14.9
 
 set tracks(ch1) {
-    inp  inn  src  drn_p  drn_n  {top_p top_n}  {xp xn}  vbn  clk_v
-    {wonn_b wonp_b}  {detp detn}  vss  vdd
+    {xp xn}  inp  inn  {top_p top_n}  src  drn_p  drn_n  {wonn_b wonp_b}
+    {detp detn}  vbn  clk_v  vss  vdd
 }
 set tracks(ch2) {
     vss  vdd  clk  clk_b  clk_l  clk_vb  clk_v  {detp detn}  wonp_b  wonn_b
@@ -210,12 +210,17 @@ foreach channel {ch1 ch2} base [list $base1 $base2] {
 # Row 1, input quad and channels
 # ===========================================================================
 # Input quad A B B A about x = 0 (A = inp, B = inn) with a dummy at each
-# end. All four sources share the src track to the clock switches.
+# end. Each 6/2 device is two 3/2 fingers, which keeps the row 3 um high
+# and the channel node wiring short. All four sources share the src track
+# to the clock switches.
 
+set quadheight 3
 set quad {
-    {dev nfet 6 2 inn  drn_n src}
-    {dev nfet 6 2 inp  drn_p src}
-    {dev nfet 6 2 vss  vss   vss}
+    {dev nfet 3 2 inn  drn_n src}
+    {dev nfet 3 2 inn  drn_n src}
+    {dev nfet 3 2 inp  drn_p src}
+    {dev nfet 3 2 inp  drn_p src}
+    {dev nfet 3 2 vss  vss   vss}
 }
 foreach mirror {0 1} {
     set quadleft [place $quad 0.0 -1 $row1 ch1]
@@ -224,26 +229,31 @@ set mirror 0
 
 # substrate ring around the quad, tied to vss at both sides
 set ringx [expr {$quadleft - 0.61}]
+set ringtop [expr {$quadheight + 0.3}]
 foreach mirror {0 1} {
-    rect psubdiff $ringx -1.25 0.0 -0.84
-    rect psubdiff $ringx 6.30 0.0 6.71
-    rect psubdiff $ringx -1.25 [expr {$quadleft - 0.2}] 6.71
-    rect li $ringx -1.25 0.0 -0.84
-    rect li $ringx 6.30 0.0 6.71
-    rect li $ringx -1.25 [expr {$quadleft - 0.2}] 6.71
-    rect psubdiffcont [expr {$ringx + 0.12}] -1.13 0.0 -0.96
-    rect psubdiffcont [expr {$ringx + 0.12}] 6.42 0.0 6.59
-    rect psubdiffcont [expr {$ringx + 0.12}] -1.13 [expr {$ringx + 0.29}] 6.59
-    rect mcon [expr {$ringx + 0.12}] -0.96 [expr {$ringx + 0.29}] 6.42
+    foreach layer {psubdiff li} {
+        rect $layer $ringx -1.25 0.0 -0.84
+        rect $layer $ringx $ringtop 0.0 [expr {$ringtop + 0.41}]
+        rect $layer $ringx -1.25 [expr {$quadleft - 0.2}] [expr {$ringtop + 0.41}]
+    }
+    set xa [expr {$ringx + 0.12}]
+    set xb [expr {$ringx + 0.29}]
+    set ya [expr {$ringtop + 0.12}]
+    set yb [expr {$ringtop + 0.29}]
+    rect psubdiffcont $xa -1.13 0.0 -0.96
+    rect psubdiffcont $xa $ya 0.0 $yb
+    rect psubdiffcont $xa -1.13 $xb $yb
+    rect mcon $xa -0.96 $xb $ya
     column ch1 vss [expr {$ringx + 0.205}] -1.05
 }
 set mirror 0
 
 # channel P on the left, channel N mirrored on the right
-set channel1 {
-    {gap 1.0}
-    {dev nfet 8 0.15 clk_v  src   vss}
-    {dev nfet 8 1    vbn    top_p drn_p}
+# The clock switch (8/0.15) and the starve device (8/1) are four 2 um
+# fingers each, for the same reason as the quad.
+set channel1 [concat {{gap 1.0}} \
+    [lrepeat 4 {dev nfet 2 0.15 clk_v  src   vss}] \
+    [lrepeat 4 {dev nfet 2 1    vbn    top_p drn_p}] {
     {dev nfet 2 0.5  wonn_b xp    top_p}
     {dev nfet 1 1    xp     detp  vss}
     {tap ptap 2}
@@ -256,7 +266,7 @@ set channel1 {
     {tap ntap 2}
     {gap 0.1}
     {well_off}
-}
+}]
 foreach mirror {0 1} {
     set swapping $mirror
     place $channel1 $quadleft -1 $row1 ch1
@@ -318,21 +328,29 @@ set axis [concat {
 set axisleft [expr {-[total $axis] / 2.0}]
 place $axis $axisleft 1 $row2 ch2
 
-# Side P, from the axis outwards
+# Side P, from the axis outwards, TDC latch gate and decision inverter
+# first to keep the cross-coupled nodes short
 set side2 [concat {
     {gap 0.5}
     {tap ptap 1}
     {dev nfet 1    0.15 wonn_b  wonp_b  latp.mid}
     {dev nfet 1    0.15 detp    latp.mid vss}
     {dev nfet 0.65 0.15 wonp_b  decp    vss}
-} [hold nfet holdp decp outp] {
-    {tap ptap 1}
     {gap 0.5}
     {well_on}
     {gap 0.1}
     {dev pfet 1    0.15 detp    wonp_b  vdd}
     {dev pfet 1    0.15 wonn_b  wonp_b  vdd}
     {dev pfet 1    0.15 wonp_b  decp    vdd}
+    {tap ntap 1}
+    {gap 0.1}
+    {well_off}
+    {gap 0.5}
+    {tap ptap 1}
+} [hold nfet holdp decp outp] {
+    {gap 0.5}
+    {well_on}
+    {gap 0.1}
 } [hold pfet holdp decp outp] {
     {tap ntap 1}
     {gap 0.1}
@@ -356,10 +374,10 @@ set links {
     vss     11.0
     vdd    -25.0
     vdd     25.0
-    detp   -21.0
-    detn    21.0
-    wonn_b -16.0
-    wonp_b  16.0
+    detp   -28.0
+    detn    28.0
+    wonn_b -26.5
+    wonp_b  26.5
 }
 foreach {net x} $links {
     lappend drops [list ch1 $net $x]
