@@ -20,19 +20,30 @@ xmstp  x     stop   top  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.5   ad=0.58  
 
 * starve, mirrored from the bias diode
 * Wide so that it runs far below its capacity near zero input and acts as a
-* cascode, which keeps the input drain at 0.23 V or more.
-xmstv  top   vbn    drn  vss  sky130_fd_pr__nfet_01v8  w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+* cascode, which keeps the input drain at 0.23 V or more. The 8/1 device is
+* drawn as four 2 um fingers, which keeps the input row 3 um high.
+xmstv1 top   vbn    drn  vss  sky130_fd_pr__nfet_01v8  w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmstv2 top   vbn    drn  vss  sky130_fd_pr__nfet_01v8  w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmstv3 top   vbn    drn  vss  sky130_fd_pr__nfet_01v8  w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmstv4 top   vbn    drn  vss  sky130_fd_pr__nfet_01v8  w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * input device, 2 x 6/2 for a common-centroid pair
 * 24 um2 a side puts the pair's threshold mismatch near 0.97 mV sigma, and
-* L = 2 keeps its sensitivity (1/I) dI/dVin well above 10 per volt.
-xmin1  drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=6     l=2     ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmin2  drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=6     l=2     ad=1.74  as=1.74  pd=12.58  ps=12.58
+* L = 2 keeps its sensitivity (1/I) dI/dVin well above 10 per volt. Each
+* 6/2 device is drawn as two 3/2 fingers and written here as drawn, because
+* the kit's models are binned by width.
+xmin1a drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=3     l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58
+xmin1b drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=3     l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58
+xmin2a drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=3     l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58
+xmin2b drn   in     src  vss  sky130_fd_pr__nfet_01v8  w=3     l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58
 
 * clock switch, wide for a drop of a few mV
 * The two channels share one source strip, so the two clock switches are
-* in parallel on it.
-xmclk  src   clk_v  vss  vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* in parallel on it. Each is drawn as four 2 um fingers.
+xmclk1 src   clk_v  vss  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmclk2 src   clk_v  vss  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmclk3 src   clk_v  vss  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmclk4 src   clk_v  vss  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
 .ends comparator_channel
 
 * ===========================================================================
