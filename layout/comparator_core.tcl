@@ -62,6 +62,18 @@ proc column {channel net x ybottom} {
     lappend columns [list $channel [side $net] [mx $x] $ybottom]
 }
 
+# A source on the supply of its row segment drops to a metal1 rail below
+# the row instead of rising into the channel.
+set rails 0
+proc terminal {channel net supply x ybottom ytop y0} {
+    global rails
+    if {$rails && $net eq $supply} {
+        rect m1 [expr {$x - 0.13}] [expr {$y0 - 1.1}] [expr {$x + 0.13}] $ytop
+    } else {
+        column $channel $net $x $ybottom
+    }
+}
+
 # ===========================================================================
 # Devices
 # ===========================================================================
@@ -76,9 +88,11 @@ proc device {type w l g d s left y0 channel} {
     if {$type eq "nfet"} {
         set diff ndiff
         set cont ndiffc
+        set supply vss
     } else {
         set diff pdiff
         set cont pdiffc
+        set supply vdd
     }
     rect $diff [expr {$x0 - 0.285}] $y0 [expr {$x1 + 0.285}] [expr {$y0 + $w}]
 
@@ -90,7 +104,7 @@ proc device {type w l g d s left y0 channel} {
     rect pc [expr {$xc - 0.085}] [expr {$y0 - 0.58}] [expr {$xc + 0.085}] [expr {$y0 - 0.41}]
     rect li [expr {$x0 - 0.645}] [expr {$y0 - 0.58}] [expr {$xc + 0.165}] [expr {$y0 - 0.41}]
     rect mcon [expr {$x0 - 0.645}] [expr {$y0 - 0.58}] [expr {$x0 - 0.475}] [expr {$y0 - 0.41}]
-    column $channel $g [expr {$x0 - 0.56}] [expr {$y0 - 0.64}]
+    terminal $channel $g $supply [expr {$x0 - 0.56}] [expr {$y0 - 0.64}] [expr {$y0 - 0.35}] $y0
 
     # source and drain
     foreach {net xa} [list $s [expr {$x0 - 0.225}] $d [expr {$x1 + 0.055}]] {
@@ -98,7 +112,7 @@ proc device {type w l g d s left y0 channel} {
         rect $cont $xa [expr {$y0 + 0.06}] $xb [expr {$y0 + $w - 0.06}]
         rect li $xa [expr {$y0 - 0.02}] $xb [expr {$y0 + $w + 0.02}]
         rect mcon $xa [expr {$y0 + 0.06}] $xb [expr {$y0 + $w - 0.06}]
-        column $channel $net [expr {$xa + 0.085}] $y0
+        terminal $channel $net $supply [expr {$xa + 0.085}] $y0 [expr {$y0 + $w}] $y0
     }
 }
 
@@ -118,7 +132,8 @@ proc tap {kind h left y0 channel} {
     rect $cont [expr {$xt - 0.085}] [expr {$y0 + 0.12}] [expr {$xt + 0.085}] [expr {$y0 + $h - 0.12}]
     rect li [expr {$xt - 0.085}] [expr {$y0 + 0.04}] [expr {$xt + 0.085}] [expr {$y0 + $h - 0.04}]
     rect mcon [expr {$xt - 0.085}] [expr {$y0 + 0.12}] [expr {$xt + 0.085}] [expr {$y0 + $h - 0.12}]
-    column $channel $net $xt [expr {$y0 + 0.06}]
+    global rails
+    column $channel $net $xt [expr {$rails ? $y0 - 1.1 : $y0 + 0.06}]
 }
 
 proc width {element} {
@@ -136,7 +151,8 @@ proc width {element} {
 proc place {elements start dir y0 channel} {
     global wells
     set cursor $start
-    foreach element $elements {
+    set segment $start
+    foreach element [concat $elements {{rail_end}}] {
         set w [width $element]
         set left [expr {$dir > 0 ? $cursor : $cursor - $w}]
         switch [lindex $element 0] {
@@ -159,12 +175,26 @@ proc place {elements start dir y0 channel} {
                     [expr {$y0 - 0.2}] [expr {$y0 + $wellheight + 0.2}]]
             }
         }
+        if {[lindex $element 0] in {well_on well_off rail_end}} {
+            rail $segment $cursor $y0
+            set segment $cursor
+        }
         if {[info exists wellstart] && [lindex $element 0] in {dev tap}} {
             set wellheight [expr {max($wellheight, $height)}]
         }
         set cursor [expr {$cursor + $dir * $w}]
     }
     return $cursor
+}
+
+# supply rail under one segment of a row, between n-well edges
+proc rail {xa xb y0} {
+    global rails
+    set x0 [expr {min($xa, $xb) + 0.1}]
+    set x1 [expr {max($xa, $xb) - 0.1}]
+    if {$rails && $x1 - $x0 > 1.0} {
+        rect m1 $x0 [expr {$y0 - 1.1}] $x1 [expr {$y0 - 0.8}]
+    }
 }
 
 proc total {elements} {
@@ -182,15 +212,17 @@ proc total {elements} {
 set pitch 0.5
 set row1 0.0
 set base1 4.6
-set row2 11.9
-set base2 14.9
+set row2 12.4
+set base2 15.4
 
 set tracks(ch1) {
     {xp xn}  inp  inn  {top_p top_n}  src  drn_p  drn_n  {wonn_b wonp_b}
-    {detp detn}  vbn  clk_v  vss  vdd
+    vbn  {detp detn}  clk_v  vss  vdd
 }
+# The two TDC latch nodes run the width of the row, so supply tracks are
+# put between them and beside them to keep their coupling low.
 set tracks(ch2) {
-    vss  vdd  clk  clk_b  clk_l  clk_vb  clk_v  {detp detn}  wonp_b  wonn_b
+    vss  wonp_b  vdd  wonn_b  clk_v  {detp detn}  clk  clk_b  clk_l  clk_vb
     {latp.mid latn.mid}  decp  decn  nor.mid  decv_b  decv
     {holdp.m holdn.m}  {holdp.mb holdn.mb}  {holdp.kp holdn.kp}
     {holdp.kn holdn.kn}  holdv.m  holdv.mb  holdv.kp  holdv.kn
@@ -267,6 +299,7 @@ set channel1 [concat {{gap 1.0}} \
     {gap 0.1}
     {well_off}
 }]
+set rails 1
 foreach mirror {0 1} {
     set swapping $mirror
     place $channel1 $quadleft -1 $row1 ch1
