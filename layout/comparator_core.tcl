@@ -31,7 +31,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc mx {x} {
+proc mirrored {x} {
     global mirror
     expr {$mirror ? -$x : $x}
 }
@@ -59,11 +59,11 @@ proc side {net} {
 
 proc column {channel net x ybottom} {
     global columns
-    lappend columns [list $channel [side $net] [mx $x] $ybottom]
+    lappend columns [list $channel [side $net] [mirrored $x] $ybottom]
 }
 
-# A source on the supply of its row segment drops to a metal1 rail below
-# the row instead of rising into the channel.
+# Where rails are on, a terminal on its device's supply drops to a metal1
+# rail below the row instead of rising into the channel.
 set rails 0
 proc terminal {channel net supply x ybottom ytop y0} {
     global rails
@@ -118,6 +118,7 @@ proc device {type w l g d s left y0 channel} {
 
 # Substrate (ptap) or n-well (ntap) tap, 0.9 um wide
 proc tap {kind h left y0 channel} {
+    global rails
     set xt [expr {$left + 0.45}]
     if {$kind eq "ptap"} {
         set diff psubdiff
@@ -132,7 +133,6 @@ proc tap {kind h left y0 channel} {
     rect $cont [expr {$xt - 0.085}] [expr {$y0 + 0.12}] [expr {$xt + 0.085}] [expr {$y0 + $h - 0.12}]
     rect li [expr {$xt - 0.085}] [expr {$y0 + 0.04}] [expr {$xt + 0.085}] [expr {$y0 + $h - 0.04}]
     rect mcon [expr {$xt - 0.085}] [expr {$y0 + 0.12}] [expr {$xt + 0.085}] [expr {$y0 + $h - 0.12}]
-    global rails
     column $channel $net $xt [expr {$rails ? $y0 - 1.1 : $y0 + 0.06}]
 }
 
@@ -171,7 +171,7 @@ proc place {elements start dir y0 channel} {
                 set wellheight 0
             }
             well_off {
-                lappend wells [list [mx $wellstart] [mx $cursor] \
+                lappend wells [list [mirrored $wellstart] [mirrored $cursor] \
                     [expr {$y0 - 0.2}] [expr {$y0 + $wellheight + 0.2}]]
             }
         }
