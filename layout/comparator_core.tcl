@@ -219,10 +219,8 @@ set tracks(ch1) {
     {xp xn}  inp  inn  {top_p top_n}  src  drn_p  drn_n  {wonn_b wonp_b}
     vbn  {detp detn}  clk_v  vss  vdd
 }
-# The two TDC latch nodes run the width of the row, so supply tracks are
-# put between them and beside them to keep their coupling low.
 set tracks(ch2) {
-    vss  wonp_b  vdd  wonn_b  clk_v  {detp detn}  clk  clk_b  clk_l  clk_vb
+    vss  vdd  clk  clk_b  clk_l  clk_vb  clk_v  {detp detn}  wonp_b  wonn_b
     {latp.mid latn.mid}  decp  decn  nor.mid  decv_b  decv
     {holdp.m holdn.m}  {holdp.mb holdn.mb}  {holdp.kp holdn.kp}
     {holdp.kn holdn.kn}  holdv.m  holdv.mb  holdv.kp  holdv.kn
