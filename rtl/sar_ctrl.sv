@@ -210,16 +210,25 @@ module sar_ctrl (
     // -----------------------------------------------------------------------
     // Input select, rising edge
     // -----------------------------------------------------------------------
-    // The select TGs switch at the start of clock 0, when the comparator
-    // clock is gated off, so they need no falling-edge timing.
+    // A change of input opens both select TGs on one rising edge and closes
+    // the new one on the next, so the signal and test pins are never joined.
+    // Both are open in reset. The new input joins the top plates at the
+    // start of clock 1, which leaves them 1.5 clocks of tracking.
+
+    logic test_wanted;
+
+    assign test_wanted = (mode_next == MODE_BURST);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sel_in   <= 1'b1;
+            sel_in   <= 1'b0;
+            sel_test <= 1'b0;
+        end else if (test_wanted ? sel_in : sel_test) begin
+            sel_in   <= 1'b0;
             sel_test <= 1'b0;
         end else begin
-            sel_in   <= (mode_next != MODE_BURST);
-            sel_test <= (mode_next == MODE_BURST);
+            sel_in   <= !test_wanted;
+            sel_test <=  test_wanted;
         end
     end
 

@@ -15,6 +15,7 @@ module sar_ctrl_tb;
     localparam real DECIDE_DELAY  = 20.0;
     localparam real RELEASE_DELAY = 0.1;
     localparam real INSERTION     = 1.0;
+    localparam real SETTLE        = 0.01;
     localparam int  CYCLE_LIMIT   = 8000;
     localparam int  DEAD_CODE     = 10'b0101010101;
 
@@ -82,7 +83,10 @@ module sar_ctrl_tb;
                            sample, sel_in, sel_test, cmp_en,
                            ctlp_h, ctlp_l, ctlp_0, ctln_h, ctln_l, ctln_0};
 
-    localparam logic [53:0] RESET_VALUE = {10'd0, 6'd0, 4'b0100,
+    localparam logic [53:0] RESET_VALUE = {10'd0, 6'd0, 4'b0000,
+                                           8'hff, 8'h00, 1'b1,
+                                           8'hff, 8'h00, 1'b1};
+    localparam logic [53:0] IDLE_VALUE  = {10'd0, 6'd0, 4'b0100,
                                            8'hff, 8'h00, 1'b1,
                                            8'hff, 8'h00, 1'b1};
 
@@ -220,6 +224,40 @@ module sar_ctrl_tb;
     always @(sel_in or sel_test)
         if (watching && rst_n) check(!cmp_en, "input select moved while the comparator runs");
 
+    // Break before make of the input select. Each check waits for the other
+    // select's edge of the same time step, so a one-edge swap fails.
+    realtime sel_in_opened, sel_test_opened;
+    int      select_edges;
+    int      select_closes;
+
+    always @(negedge sel_in)   sel_in_opened   = $realtime;
+    always @(negedge sel_test) sel_test_opened = $realtime;
+
+    always @(sel_in or sel_test)
+        if (watching && rst_n) select_edges++;
+
+    always @(posedge sel_in) begin
+        realtime closed;
+        closed = $realtime;
+        #(SETTLE);
+        if (watching && rst_n) begin
+            select_closes++;
+            check(!sel_test && (closed - sel_test_opened >= HALF),
+                  $sformatf("sel_in closed %.1f ns after sel_test opened", closed - sel_test_opened));
+        end
+    end
+
+    always @(posedge sel_test) begin
+        realtime closed;
+        closed = $realtime;
+        #(SETTLE);
+        if (watching && rst_n) begin
+            select_closes++;
+            check(!sel_in && (closed - sel_in_opened >= HALF),
+                  $sformatf("sel_test closed %.1f ns after sel_in opened", closed - sel_in_opened));
+        end
+    end
+
     // -----------------------------------------------------------------------
     // Stimulus helpers
     // -----------------------------------------------------------------------
@@ -248,8 +286,10 @@ module sar_ctrl_tb;
     endtask
 
     // One normal frame from its SOC edge, timeline checked in both phases
+    // After a change of input both selects are open in clock 0.
     task automatic frame_convert(input real x, input bit dead, input int soc_clock,
-                                 input bit hold_soc, input bit started, input string name);
+                                 input bit hold_soc, input bit started, input bit switched,
+                                 input string name);
         int code;
         int compares;
         code      = dead ? DEAD_CODE : expected_code(x);
@@ -265,7 +305,10 @@ module sar_ctrl_tb;
             if (n == soc_clock)      fork begin @(negedge clk_ref) soc = 1'b1; release_soc(); end join_none
             check(sample  == (n == 1 || n == 2),   $sformatf("%s: sample in clock %0d high phase", name, n));
             check(cmp_en  == (n >= 3 && n <= 12), $sformatf("%s: cmp_en in clock %0d high phase", name, n));
-            check(sel_in && !sel_test,            $sformatf("%s: input select in clock %0d", name, n));
+            if (switched && n == 0)
+                check(!sel_in && !sel_test,       $sformatf("%s: a select closed in clock 0", name));
+            else
+                check(sel_in && !sel_test,        $sformatf("%s: input select in clock %0d", name, n));
             check(eoc     == (n == 13),           $sformatf("%s: eoc in clock %0d", name, n));
             if (n > 0)
                 check(!tm_strobe,                 $sformatf("%s: tm_strobe in a conversion", name));
@@ -284,13 +327,14 @@ module sar_ctrl_tb;
 
     task automatic convert(input real x, input string name);
         request(1'b0, 0);
-        frame_convert(x, valid_stuck_low, -1, 1'b0, 1'b0, name);
+        frame_convert(x, valid_stuck_low, -1, 1'b0, 1'b0, 1'b0, name);
     endtask
 
     // One burst from its SOC edge, checked up to the clock that carries its
     // last strobe. A burst that follows a chained one starts inside clock 0.
     task automatic frame_burst(input int count, input bit dead, input bit hold_soc,
-                               input bit started, input bit next_test, input string name);
+                               input bit started, input bit next_test, input bit switched,
+                               input string name);
         int dones, compares;
         bit expected;
         dones      = done_count;
@@ -320,7 +364,10 @@ module sar_ctrl_tb;
                 // Frame timeline
                 check(sample == (n == 1 || n == 2), $sformatf("%s: sample in frame %0d clock %0d", name, f, n));
                 check(cmp_en == (n == 3),    $sformatf("%s: cmp_en in frame %0d clock %0d", name, f, n));
-                check(sel_test && !sel_in,   $sformatf("%s: input select in frame %0d", name, f));
+                if (switched && f == 0 && n == 0)
+                    check(!sel_in && !sel_test, $sformatf("%s: a select closed in clock 0", name));
+                else
+                    check(sel_test && !sel_in,  $sformatf("%s: input select in frame %0d clock %0d", name, f, n));
                 check(midscale,              $sformatf("%s: CDAC moved in frame %0d", name, f));
                 check(!eoc,                  $sformatf("%s: eoc in a burst", name));
                 if (n > 0)
@@ -338,7 +385,7 @@ module sar_ctrl_tb;
 
     task automatic burst(input int count, input string name);
         request(1'b1, count);
-        frame_burst(count, valid_stuck_low, 1'b0, 1'b0, 1'b0, name);
+        frame_burst(count, valid_stuck_low, 1'b0, 1'b0, 1'b0, 1'b1, name);
     endtask
 
     // No frame may start within the given clocks
@@ -369,6 +416,7 @@ module sar_ctrl_tb;
         int  seed;
         real x;
         int  bad_counts [4];
+        int  edges, closes;
 
         failures           = 0;
         unknown_mask       = '0;
@@ -399,7 +447,7 @@ module sar_ctrl_tb;
         idle_clocks(3);
         #(PERIOD / 4.0) rst_n = 1'b1;
         idle_clocks(2);
-        check(outputs === RESET_VALUE, "idle after reset release");
+        check(outputs === IDLE_VALUE, "idle after reset release");
 
         // Known inputs
         convert(   0.3, "x = +0.3");
@@ -418,20 +466,20 @@ module sar_ctrl_tb;
 
         // TEST low with TCOUNT zero
         request(1'b0, 0);
-        frame_convert(42.5, 1'b0, -1, 1'b0, 1'b0, "TEST = 0, TCOUNT = 0");
+        frame_convert(42.5, 1'b0, -1, 1'b0, 1'b0, 1'b0, "TEST = 0, TCOUNT = 0");
         check(!err, "err raised in a conversion with TCOUNT = 0");
 
         // SOC held high for back-to-back frames
         request(1'b0, 0);
         for (int k = 0; k < 4; k++) begin
-            frame_convert(-33.2 + 71.0 * k, 1'b0, -1, k < 3, 1'b0, $sformatf("back-to-back %0d", k));
+            frame_convert(-33.2 + 71.0 * k, 1'b0, -1, k < 3, 1'b0, 1'b0, $sformatf("back-to-back %0d", k));
             if (k > 0) check(eoc_interval == 14, $sformatf("eoc interval %0d", eoc_interval));
         end
         idle_clocks(2);
 
         // SOC during a frame
         request(1'b0, 0);
-        frame_convert(-5.6, 1'b0, 6, 1'b0, 1'b0, "SOC in clock 6");
+        frame_convert(-5.6, 1'b0, 6, 1'b0, 1'b0, 1'b0, "SOC in clock 6");
         expect_quiet(20, "SOC in clock 6");
 
         // Test burst of four, SOC in frame 1 ignored
@@ -448,12 +496,42 @@ module sar_ctrl_tb;
         burst(64, "burst of 64");
         idle_clocks(2);
 
-        // Bursts chained and followed by a conversion
+        // Bursts chained and followed by a conversion. The selects move at
+        // the start of the first burst and of the conversion, and never
+        // between the two bursts.
         for (int i = 0; i < 4; i++) x_test[i] = (i == 2) ? 1.0 : -1.0;
+        closes = select_closes;
         request(1'b1, 4);
-        frame_burst(4, 1'b0, 1'b1, 1'b0, 1'b1, "chained burst 1");
-        frame_burst(4, 1'b0, 1'b1, 1'b1, 1'b0, "chained burst 2");
-        frame_convert(200.9, 1'b0, -1, 1'b0, 1'b1, "conversion after burst");
+        frame_burst(4, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, "chained burst 1");
+        edges = select_edges;
+        frame_burst(4, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, "chained burst 2");
+        // The one edge allowed is sel_test opening at the start of the conversion
+        check(select_edges - edges == 1, $sformatf("burst to burst: %0d select edges", select_edges - edges));
+        frame_convert(200.9, 1'b0, -1, 1'b0, 1'b1, 1'b1, "burst to conversion");
+        check(select_closes - closes == 2, $sformatf("%0d select closes over three frames", select_closes - closes));
+        idle_clocks(2);
+
+        // Conversion chained into a burst, TEST raised in clock 13
+        for (int i = 0; i < 4; i++) x_test[i] = (i == 1) ? 2.0 : -3.0;
+        closes = select_closes;
+        request(1'b0, 0);
+        frame_convert(-150.2, 1'b0, -1, 1'b1, 1'b0, 1'b0, "conversion to burst");
+        test   = 1'b1;
+        tcount = 7'd4;
+        frame_burst(4, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, "conversion to burst");
+        check(select_closes - closes == 1, $sformatf("conversion to burst: %0d select closes", select_closes - closes));
+        expect_quiet(12, "after conversion to burst");
+
+        // Reset during a burst opens both selects at once
+        request(1'b1, 8);
+        fork release_soc(); join_none
+        repeat (6) @(posedge clk);
+        #(PERIOD / 3.0) rst_n = 1'b0;
+        #(SETTLE);
+        check(outputs === RESET_VALUE, $sformatf("reset value mid burst %h", outputs));
+        idle_clocks(2);
+        @(negedge clk_ref) rst_n = 1'b1;
+        idle_clocks(2);
 
         // TCOUNT out of range
         foreach (bad_counts[i]) begin
@@ -484,7 +562,7 @@ module sar_ctrl_tb;
         // VALID with both outputs high
         outputs_stuck_high = 1'b1;
         request(1'b0, 0);
-        frame_convert(-20.5, 1'b1, -1, 1'b0, 1'b0, "both outputs high");
+        frame_convert(-20.5, 1'b1, -1, 1'b0, 1'b0, 1'b0, "both outputs high");
         outputs_stuck_high = 1'b0;
 
         // Capture race with clock tree insertion delay
@@ -496,7 +574,7 @@ module sar_ctrl_tb;
         // every decision must read unresolved and be flagged.
         hold_latch = 1'b0;
         request(1'b0, 0);
-        frame_convert(77.7, 1'b1, -1, 1'b0, 1'b0, "no hold latch, skewed clock");
+        frame_convert(77.7, 1'b1, -1, 1'b0, 1'b0, 1'b0, "no hold latch, skewed clock");
         hold_latch = 1'b1;
         clock_skew = 0.0;
         idle_clocks(2);
