@@ -37,11 +37,16 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
 +     thole_sar
 
+* Gear integration, because the trapezoidal rule rings on the floating clamp
+* node of the bootstrap.
+.options method=gear
+
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(eoc) v(unres)
 +    v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 +    i(vdda) i(vrefs)
++    v(xadc.cmp_clk) v(xadc.valid) v(xadc.outp) v(xadc.outn) v(xadc.vbn)
 let tstop = 127*tclk
 tran 1n $&tstop
 
@@ -84,6 +89,93 @@ let frames = (tlast - tfirst)/(14*tclk)
 if (good = 8) & (abs(frames - 7) < 0.01)
   let power_uw = -(supply*idda + reference*iref)*1e6
   echo "power_uw = $&power_uw"
+end
+
+* ---------------------------------------------------------------------------
+* decisions of the core inside the converter
+* ---------------------------------------------------------------------------
+* Decision j of frame k is clocked in cycle 14k+3+j. It is resolved when
+* VALID and exactly one output are high at the falling clock edge, which is
+* the controller's own rule. The bias dip is taken against vbn 2 ns before
+* the rising edge.
+let vh         = supply/2
+let decisions  = 90
+let failed     = 0
+let unresolved = 0
+let slowest    = 0
+let dip        = 0
+let bias_sum   = 0
+let n = 1
+while n <= decisions
+  let frame  = floor((n - 1)/10)
+  let expect = (14*frame + 3 + (n - 1 - 10*frame) + 0.5)*tclk
+
+  * a failed meas keeps the value set here
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(xadc.cmp_clk)=$&vh rise=$&n
+  meas tran tf when v(xadc.cmp_clk)=$&vh fall=$&n
+  if (abs(tr - expect) > tclk/4) | (tf < tr) | (tf > tr + tclk/2 + 5e-9)
+    echo "adc_dc: decision $&n has no comparator clock at the expected time"
+    let failed = 1
+  else
+    let vlate = -1
+    let plate = -1
+    let nlate = -1
+    meas tran vlate find v(xadc.valid) at=$&tf
+    meas tran plate find v(xadc.outp)  at=$&tf
+    meas tran nlate find v(xadc.outn)  at=$&tf
+    if (vlate < -0.5) | (plate < -0.5) | (nlate < -0.5)
+      echo "adc_dc: decision $&n has no output read"
+      let failed = 1
+    else
+      let highs = (plate gt vh) + (nlate gt vh)
+      if (vlate > vh) & (highs = 1)
+        let tv = -1
+        meas tran tv when v(xadc.valid)=$&vh rise=1 td=$&tr
+        if (tv < tr) | (tv > tf)
+          echo "adc_dc: decision $&n has no VALID edge in its clock"
+          let failed = 1
+        else
+          if tv - tr > slowest
+            let slowest = tv - tr
+          end
+        end
+      else
+        let unresolved = unresolved + 1
+      end
+    end
+
+    let tpre = tr - 2e-9
+    let vpre = -1
+    let vlow = -1
+    meas tran vpre find v(xadc.vbn) at=$&tpre
+    meas tran vlow min  v(xadc.vbn) from=$&tr to=$&tf
+    if (vpre < 0) | (vlow < 0)
+      echo "adc_dc: decision $&n has no bias read"
+      let failed = 1
+    else
+      let bias_sum = bias_sum + vpre
+      if vpre - vlow > dip
+        let dip = vpre - vlow
+      end
+    end
+  end
+  let n = n + 1
+end
+
+if failed = 0
+  let valid_ns   = slowest*1e9
+  let vbn_dip_mv = dip*1e3
+  let vbn_v      = bias_sum/decisions
+  echo "unresolved = $&unresolved"
+  if unresolved = 0
+    echo "valid_ns = $&valid_ns"
+  else
+    echo "adc_dc: $&unresolved decisions unresolved, so no clock-to-VALID figure"
+  end
+  echo "vbn_dip_mv = $&vbn_dip_mv"
+  echo "vbn_v = $&vbn_v"
 end
 .endc
 .end

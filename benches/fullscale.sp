@@ -23,6 +23,10 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
 +     thole_sar
 
+* Gear integration, because the trapezoidal rule rings on the floating clamp
+* node of the bootstrap.
+.options method=gear
+
 .control
 set num_threads=1
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
