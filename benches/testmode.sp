@@ -7,14 +7,28 @@ testmode: 511-to-512 transition by conversion against the test-mode 50% point
 
 * Inputs are DC sources stepped with alter between frames. There is no
 * reset in the run, so the mismatch draw stays the same for both searches.
-vinp_s   inp_s   0  dc 0.6
-vinn_s   inn_s   0  dc 0.6
-vtstp_s  tstp_s  0  dc 0.6
-vtstn_s  tstn_s  0  dc 0.6
-rinp     inp_s   vinp    100
-rinn     inn_s   vinn    100
-rtstp    tstp_s  vtestp  100
-rtstn    tstn_s  vtestn  100
+* Each step gets a 10 ns edge, so that the current of a source resistor
+* shows the select TGs rather than the ideal step of alter.
+vinp_s   inp_set   0       dc 0.6
+vinn_s   inn_set   0       dc 0.6
+vtstp_s  tstp_set  0       dc 0.6
+vtstn_s  tstn_set  0       dc 0.6
+rfinp    inp_set   inp_f   1k
+rfinn    inn_set   inn_f   1k
+rftstp   tstp_set  tstp_f  1k
+rftstn   tstn_set  tstn_f  1k
+cfinp    inp_f     0       10p
+cfinn    inn_f     0       10p
+cftstp   tstp_f    0       10p
+cftstn   tstn_f    0       10p
+einp     inp_s     0       inp_f   0  1
+einn     inn_s     0       inn_f   0  1
+etstp    tstp_s    0       tstp_f  0  1
+etstn    tstn_s    0       tstn_f  0  1
+rinp     inp_s     vinp    100
+rinn     inn_s     vinn    100
+rtstp    tstp_s    vtestp  100
+rtstn    tstn_s    vtestn  100
 
 * TEST is stepped too, and read by the controller at SOC
 vtest_s test_s 0  dc 0
@@ -26,10 +40,18 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
 +     thole_sar
 
+* Gear integration, because the trapezoidal rule rings on the floating clamp
+* node of the bootstrap.
+.options method=gear
+
 .control
 set num_threads=1
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 +    v(eoc) v(unres) v(tm_bit) v(tm_strobe) v(err)
++    v(inp_s) v(inn_s) v(tstp_s) v(tstn_s) v(vinp) v(vinn) v(vtestp) v(vtestn)
++    v(xadc.sel_in_p) v(xadc.sel_in_n) v(xadc.sel_test_p) v(xadc.sel_test_n)
++    v(xadc.xswp.sel_in_b) v(xadc.xswp.sel_test_b)
++    v(xadc.xswn.sel_in_b) v(xadc.xswn.sel_test_b)
 
 * Frame k of the conversions is cycles 14k to 14k+13, and its code is
 * read just after its EOC.
@@ -37,8 +59,17 @@ let lsb    = 1.2/512
 let grid   = 0.25e-3
 let steps  = 5
 let span   = 28
+let far    = 1.0
 let failed = 0
-let tend   = 167*tclk
+let isolation_failed = 0
+let tend   = 179*tclk
+
+* The pin pair that is not selected sits 1 V differential away, so any
+* leakage or overlap of the select TGs moves the reading.
+let vp = 0.6 + far/2
+let vn = 0.6 - far/2
+alter vtstp_s dc = $&vp
+alter vtstn_s dc = $&vn
 
 * seed: one conversion at zero input
 let tstop = (13 + 0.65)*tclk
@@ -90,8 +121,20 @@ let transition = base + (low + high)/2*grid
 
 * test-mode 50% point, one burst of four decisions a step
 * TEST is taken with the SOC that ends frame 5, so the first burst starts
-* in cycle 84 and each burst takes 16 cycles.
+* in cycle 84 and each burst takes 16 cycles. TEST drops in the last burst,
+* so a conversion follows it in cycles 164 to 177.
 alter vtest_s dc = $&supply
+let vp = 0.6 - far/2
+let vn = 0.6 + far/2
+alter vinp_s dc = $&vp
+alter vinn_s dc = $&vn
+
+* The test pins take their first level only once the signal TGs are open
+delete all
+let tstop = 84.65*tclk
+stop when time = $&tstop
+resume
+
 let low  = 0
 let high = span
 let b = 0
@@ -103,6 +146,13 @@ while b < steps
   alter vtstp_s dc = $&vp
   alter vtstn_s dc = $&vn
   let start = 84 + 16*b
+  if b = steps - 1
+    delete all
+    let tstop = (start + 15)*tclk
+    stop when time = $&tstop
+    resume
+    alter vtest_s dc = 0
+  end
   delete all
   let tstop = (start + 16 + 0.65)*tclk
   stop when time = $&tstop
@@ -136,6 +186,70 @@ if (low = 0) | (high = span) | (high - low > 1)
 end
 let fifty = base + (low + high)/2*grid
 
+* conversion after the bursts, read 0.15 clock after its EOC
+delete all
+resume
+let tread = 177.65*tclk
+meas tran eocfinal find v(eoc) at=$&tread
+if eocfinal < supply/2
+  echo "testmode: the conversion after the bursts has no EOC"
+  let isolation_failed = 1
+end
+let code = 0
+let weight = 512
+foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+  meas tran bitlevel find v($bit) at=$&tread
+  if bitlevel > supply/2
+    let code = code + weight
+  end
+  let weight = weight/2
+end
+echo "final_code = $&code"
+
+* The signal pins sit 1 V below the test level, so a code near midscale
+* means that the conversion read the test pins.
+if code > 256
+  echo "testmode: the conversion after the bursts did not read the signal pins"
+  let isolation_failed = 1
+end
+
+* ---------------------------------------------------------------------------
+* current between the pin pairs
+* ---------------------------------------------------------------------------
+* A select TG counts as on from 10% of its swing on either gate. The current
+* of each source resistor is taken while the other pair's TG is on.
+let tmid_burst = 100*tclk
+let tmid_final = 170*tclk
+let selected = 1
+foreach side p n
+  meas tran inburst  find v(xadc.sel_in_$side)   at=$&tmid_burst
+  meas tran tstburst find v(xadc.sel_test_$side) at=$&tmid_burst
+  meas tran infinal  find v(xadc.sel_in_$side)   at=$&tmid_final
+  meas tran tstfinal find v(xadc.sel_test_$side) at=$&tmid_final
+  if (inburst > 0.1*supply) | (tstburst < 0.9*supply) | (infinal < 0.9*supply) | (tstfinal > 0.1*supply)
+    let selected = 0
+  end
+end
+if selected = 0
+  echo "testmode: the selects did not follow the change of mode"
+  let isolation_failed = 1
+end
+
+let on_in_p   = (v(xadc.sel_in_p)   gt 0.1*supply) or (v(xadc.xswp.sel_in_b)   lt 0.9*supply)
+let on_in_n   = (v(xadc.sel_in_n)   gt 0.1*supply) or (v(xadc.xswn.sel_in_b)   lt 0.9*supply)
+let on_test_p = (v(xadc.sel_test_p) gt 0.1*supply) or (v(xadc.xswp.sel_test_b) lt 0.9*supply)
+let on_test_n = (v(xadc.sel_test_n) gt 0.1*supply) or (v(xadc.xswn.sel_test_b) lt 0.9*supply)
+let cross_tp = vecmax(abs(on_in_p*(v(tstp_s) - v(vtestp))))/100
+let cross_tn = vecmax(abs(on_in_n*(v(tstn_s) - v(vtestn))))/100
+let cross_ip = vecmax(abs(on_test_p*(v(inp_s) - v(vinp))))/100
+let cross_in = vecmax(abs(on_test_n*(v(inn_s) - v(vinn))))/100
+let cross = cross_tp
+foreach part cross_tn cross_ip cross_in
+  if $part > cross
+    let cross = $part
+  end
+end
+
 if failed = 0
   let transition_mv = transition*1e3
   let fifty_mv      = fifty*1e3
@@ -143,6 +257,10 @@ if failed = 0
   echo "transition_mv = $&transition_mv"
   echo "fifty_mv = $&fifty_mv"
   echo "agree_mv = $&agree_mv"
+end
+if isolation_failed = 0
+  let cross_ua = cross*1e6
+  echo "cross_ua = $&cross_ua"
 end
 .endc
 .end
