@@ -285,7 +285,7 @@ module sar_ctrl_tb;
         repeat (count) @(posedge clk_ref);
     endtask
 
-    // One normal frame from its SOC edge, timeline checked in both phases
+    // One normal frame from its SOC edge, timeline checked in both phases.
     // After a change of input both selects are open in clock 0.
     task automatic frame_convert(input real x, input bit dead, input int soc_clock,
                                  input bit hold_soc, input bit started, input bit switched,
