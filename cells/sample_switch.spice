@@ -3,16 +3,25 @@
 * ---------------------------------------------------------------------------
 
 .subckt switch_inverter a y vdd vss
-xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 .ends switch_inverter
+
+* The select gates couple every fast move of mid into their drivers, so the
+* drivers must hold them near the rails.
+.subckt select_driver a y vdd vss
+xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=8    l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=16   l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58
+.ends select_driver
 
 .subckt sample_switch vin vtest top sel_in sel_test sample vdd vss
 
 * complements
-xisel   sel_in    sel_in_b    vdd  vss  switch_inverter
-xitest  sel_test  sel_test_b  vdd  vss  switch_inverter
-xisamp  sample    sample_b    vdd  vss  switch_inverter
+xisel    sel_in      sel_in_b     vdd  vss  select_driver
+xisel2   sel_in_b    sel_in_on    vdd  vss  select_driver
+xitest   sel_test    sel_test_b   vdd  vss  select_driver
+xitest2  sel_test_b  sel_test_on  vdd  vss  select_driver
+xisamp   sample      sample_b     vdd  vss  switch_inverter
 
 * ---------------------------------------------------------------------------
 * input select
@@ -20,10 +29,10 @@ xisamp  sample    sample_b    vdd  vss  switch_inverter
 * LVT so that both devices conduct near 0.9 V at ss_cold. The pfet is wide
 * because it alone carries the top of the range there. The widths keep the
 * select and sampling TGs in series under 300 ohm at ss_cold.
-xmsn   vin    sel_in      mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
-xmsp   vin    sel_in_b    mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
-xmtn   vtest  sel_test    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
-xmtp   vtest  sel_test_b  mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
+xmsn   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
+xmsp   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
+xmtn   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
+xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
 
 * ---------------------------------------------------------------------------
 * sampling gate
@@ -41,24 +50,28 @@ xmp    mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  ad=1.16  
 * bootstrap
 * ---------------------------------------------------------------------------
 * Boost cap about ten times the gate node, so the boosted gate keeps
-* about 90% of vdd. The top plate (c0) is on the boosted side because the
+* about 90% of vdd. The top plate (c0) is on the boost_top side because the
 * bottom plate carries the substrate parasitic.
 xcb    boost_top  boost_bot  sky130_fd_pr__cap_mim_m3_1  w=14  l=14
 
+* Thick oxide (g5v0d10v5, 5 V gate rating) wherever a terminal follows the
+* boosted gate or the boost capacitor. At each hold edge the clamp grounds
+* stack while the gate is still at vin+vdd, and at each track edge
+* pass_gate and boost_bot are kicked below ground, so thin oxide there saw
+* up to 2.7 V.
+
 * hold phase: charge cap, clamp gate
-* xmgs takes the gate swing above vdd, so xmgc never sees more than vdd.
-xmbc   boost_bot  sample_b   vss        vss        sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmtc   boost_top  gate       vdd        boost_top  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmgs   gate       vdd        stack      vss        sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmgc   stack      sample_b   vss        vss        sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmbc   boost_bot  sample_b   vss        vss        sky130_fd_pr__nfet_01v8       w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmtc   boost_top  gate       vdd        boost_top  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmgs   gate       vdd        stack      vss        sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmgc   stack      sample_b   vss        vss        sky130_fd_pr__nfet_01v8       w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * track phase: cap across mid and gate
-* pass_gate follows boost_bot while tracking and never exceeds vdd.
-* At each boost pass_gate dips to -0.34 V at ff_hot, so xmpu sees up to
-* 2.3 V drain to source for about 0.13 ns.
-xmbi   mid        gate       boost_bot  vss        sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmpd   pass_gate  sample     boost_bot  vss        sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmpu   vdd        sample     pass_gate  vdd        sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmbg   boost_top  pass_gate  gate       boost_top  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* xmbg is narrow so that the gate rises over a few ns. A fast gate put
+* vin+vdd on xmn while top was still at the last sample.
+xmbi   mid        gate       boost_bot  vss        sky130_fd_pr__nfet_01v8       w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmpd   pass_gate  sample     boost_bot  vss        sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmpu   vdd        sample     pass_gate  vdd        sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbg   boost_top  pass_gate  gate       boost_top  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends sample_switch
