@@ -10,8 +10,8 @@ xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16 
 * The select gates couple every fast move of mid into their drivers, so the
 * drivers must hold them near the rails.
 .subckt select_driver a y vdd vss
-xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=8    l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=16   l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=16   l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58
+xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=32   l=0.15  ad=9.28   as=9.28   pd=64.58  ps=64.58
 .ends select_driver
 
 .subckt sample_switch vin vtest top sel_in sel_test sample vdd vss
@@ -54,11 +54,10 @@ xmp    mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  ad=1.16  
 * bottom plate carries the substrate parasitic.
 xcb    boost_top  boost_bot  sky130_fd_pr__cap_mim_m3_1  w=14  l=14
 
-* Thick oxide (g5v0d10v5, 5 V gate rating) wherever a terminal follows the
-* boosted gate or the boost capacitor. At each hold edge the clamp grounds
-* stack while the gate is still at vin+vdd, and at each track edge
-* pass_gate and boost_bot are kicked below ground, so thin oxide there saw
-* up to 2.7 V.
+* xmtc, xmgs, xmpd, xmpu and xmbg are thick oxide (g5v0d10v5). The clamp
+* grounds stack while the gate is still at vin+vdd, and pass_gate dips
+* below ground at each track edge, so thin oxide there saw up to 2.2 V at
+* ff_hot.
 
 * hold phase: charge cap, clamp gate
 xmbc   boost_bot  sample_b   vss        vss        sky130_fd_pr__nfet_01v8       w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -67,11 +66,12 @@ xmgs   gate       vdd        stack      vss        sky130_fd_pr__nfet_g5v0d10v5 
 xmgc   stack      sample_b   vss        vss        sky130_fd_pr__nfet_01v8       w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * track phase: cap across mid and gate
-* xmbg is narrow so that the gate rises over a few ns. A fast gate put
-* vin+vdd on xmn while top was still at the last sample.
+* xmbg is narrow so that the gate rises over about 5 ns. A faster gate
+* reached vin+vdd while top still held the last sample, which put 2.25 V
+* across the oxide of xmn at its top end.
 xmbi   mid        gate       boost_bot  vss        sky130_fd_pr__nfet_01v8       w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmpd   pass_gate  sample     boost_bot  vss        sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmpu   vdd        sample     pass_gate  vdd        sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbg   boost_top  pass_gate  gate       boost_top  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbg   boost_top  pass_gate  gate       boost_top  sky130_fd_pr__pfet_g5v0d10v5  w=0.42  l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 .ends sample_switch
