@@ -6,10 +6,12 @@ idle: first conversion after a long idle
 .include $ROOT/benches/fixture.spice
 
 * The clock runs with SOC low for tidle after reset. SOC then rises for two
-* back-to-back frames at -0.6 V, and the second is the reference.
+* back-to-back frames at -0.6 V, and the second is the reference. The SOC
+* edge sits a quarter clock after tidle, because at 1 ms an edge on a clock
+* edge collapsed the time step.
 .param   tidle = 1m
 .csparam tidle = {tidle}
-vsoc_s  soc_s  0  pwl(0 0  {tidle} 0  {tidle+1n} {vdd})
+vsoc_s  soc_s  0  pwl(0 0  {tidle+tclk/4} 0  {tidle+tclk/4+1n} {vdd})
 rsoc    soc_s  soc   100
 vinp_s  inp_s  0  0.3
 vinn_s  inn_s  0  0.9
@@ -30,7 +32,7 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 set num_threads=1
 save v(eoc) v(xadc.xswp.boost_top) v(xadc.xswp.boost_bot)
 +    v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-let tstop = tidle + 32*tclk
+let tstop = tidle + 33*tclk
 tran 1n $&tstop
 
 * boost capacitor voltage at the end of the idle, just before the first track
