@@ -60,10 +60,13 @@ xcb    boost_top  boost_bot  sky130_fd_pr__cap_mim_m3_1  w=14  l=14
 * ff_hot.
 
 * hold phase: charge cap, clamp gate
+* The clamp is 2 um wide so the gate falls fast at the hold edge. At 1 um
+* the turn-off instant followed vin, and tracking distortion at ss_cold rose
+* from -73 to -69 dBc.
 xmbc   boost_bot  sample_b   vss        vss        sky130_fd_pr__nfet_01v8       w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmtc   boost_top  gate       vdd        boost_top  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmgs   gate       vdd        stack      vss        sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmgc   stack      sample_b   vss        vss        sky130_fd_pr__nfet_01v8       w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmgs   gate       vdd        stack      vss        sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmgc   stack      sample_b   vss        vss        sky130_fd_pr__nfet_01v8       w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * track phase: cap across mid and gate
 * xmbg is narrow so that the gate rises over about 5 ns. A faster gate
