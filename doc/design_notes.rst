@@ -25,9 +25,9 @@ of the bootstrap climbs to 2.97 V at ff_hot (1.94 V at tt), against 1.70 V
 (1.38 V) with gear integration. These are maxima of the node in the switch
 bench run with each method on the schematic. The node is defined only through
 junction and gate charge, and the trapezoidal rule rings on it. The switch
-bench uses gear integration. The whole-converter benches still use the
-default method, so the clamp node there is not to be trusted, and a gear run
-of adc_dc to compare codes stands in signoff/pending.
+bench uses gear integration, and so does every whole-converter bench. The
+adc_dc codes with gear and with trapezoidal integration are compared in the
+design review table.
 
 1.3 CDAC settling tail
 ----------------------
@@ -45,7 +45,23 @@ The starve gates couple charge into vbn at each clock edge, and the diode
 of the bias can only pull vbn down, so vbn walked away from its operating
 point over a conversion. Two MIM capacitors of 23 um by 23 um (about 2.2 pF)
 on vbn now hold it. The size follows a hand estimate of 40 fC a clock edge
-and a dip of 20 mV, which no bench measures yet.
+and a dip of 20 mV. adc_dc now measures the dip over all its decisions, at
+13 to 27 mV across the corners. A vbn lowered by 26.5 mV at ff_hot moved
+the offset of four mismatch draws by at most 0.02 mV, the resolution of the
+offset search (offset, ff_hot, four samples, extracted core, signoff sim of
+2026-12-25 with a 26.5 mV source in series with vbn in a copy of the deck),
+because the starve devices run far below their capacity near zero input.
+
+1.5 Top-plate parasitic without the comparator
+----------------------------------------------
+
+cdac_step loaded the top plate with the CDAC and the sampling switch only,
+so its parasitic of 1.78% of C_T at ff_hot left out the input pair's gate.
+The bench now loads the top plate with the comparator core in its reset phase
+and the bias, as it is while the CDAC steps. The figure rose to 2.30% on the
+schematic and to 2.49% with the drawn core (cdac_step, ff_hot, signoff sim of
+2026-12-25), so the range is at its floor at ff_hot. fullscale still reads
+codes 2 and 1021 at -1.164 V and +1.164 V there.
 
 2. Controller and co-simulation
 ===============================
@@ -71,6 +87,24 @@ In a test burst, a comparator that never raises VALID streams alternate bits,
 which reads as the 50% point at any input. The controller raises UNRES with
 TM_STROBE for every test decision taken without VALID, and the bench holds
 VALID low through a burst to check it.
+
+2.4 Select TGs joined the pin pairs
+-----------------------------------
+
+sel_in and sel_test were both set from the next mode on one rising edge, so
+at a change of mode both select TGs conducted for their overlap. In testmode
+at tt with that controller, 3.06 mA flowed through a pin's source resistor
+while the other pair's select TG was on. The first edge of a change now opens
+both selects and the next edge closes the new one, and the same run reads
+about 10 uA, which is coupling across the open TG.
+
+2.5 Edge count in the chained-burst case
+-----------------------------------------
+
+The controller bench counted the select edges of a chained burst up to the
+start of the next conversion, so it also caught the edge that opens sel_test
+for that conversion, and a correct controller failed. The check now allows
+exactly that one edge.
 
 3. Benches
 ==========
@@ -130,3 +164,58 @@ a failed measure shows. Its check of the output reads first rejected any
 value below 0 V, but a low output can settle a few microvolts below ground,
 which would call a correct decision a failed measure. The check now rejects
 values below -0.5 V, which still catches the -1 of a failed measure.
+
+3.7 Stale controller build in transistor runs
+---------------------------------------------
+
+signoff sim simulates build/sar_ctrl.vvp as it stands, and make check
+rebuilds only the controller bench, so the first converter runs after a
+change of the RTL simulated the old controller. Every converter run now
+follows make all.
+
+3.8 Step bound of the tracking bench
+------------------------------------
+
+The tracking bench first bounded the step to its 2 ns print step, so the
+1 ms record took over 10 CPU minutes and was stopped. With a 20 ns bound and
+reltol of 1e-4 it takes 3.5 CPU minutes at ss_cold, and a 10 ns bound gives
+the same distortion within 0.01 dB.
+
+4. Layout
+=========
+
+4.1 Drawn core slower than its schematic
+----------------------------------------
+
+The first drawing used 8 um devices, so the input row was 8 um high, every
+channel wire climbed about 10 um and the discharge node carried 13.4 fF
+against the 2 fF estimate. The wide devices are now folded into 2 and 3 um
+fingers, which brought that node to 6.4 fF. The remaining wiring still costs
+time, and the extracted core decides 1 mV in 30 ns at tt against 20 ns for
+its schematic (decide, tt, signoff sim of 2026-12-25).
+
+4.2 Folding moves the model bin
+-------------------------------
+
+A 6/2 device drawn as two 3/2 fingers carried 2.72 uA in a channel against
+3.17 uA for one 6 um device, because the kit's models are binned by width.
+The schematic now lists the fingers as drawn, and vtc_op gives the same
+figures on the schematic and the extraction.
+
+4.3 Systematic offset of the one-row pair
+-----------------------------------------
+
+A single row A A B B B B A A is a common centroid but cannot also mirror its
+wiring, so drn_p carries 18.9 fF against 16.3 fF on drn_n and inp 13.65 fF
+against 13.0 fF. The extracted core has a systematic offset of -0.07 mV at
+tt. Supply tracks placed between the two TDC latch nodes removed their
+coupling but gave them different neighbours, and the offset grew to
+-0.13 mV, so the latch nodes keep adjacent tracks.
+
+4.4 Contact sizes in Magic
+--------------------------
+
+Magic's contact types include their metal overlap, so via1 must be drawn at
+least 0.26 um and via2 at least 0.28 um wide, and via2 needs another
+0.045 um of metal2 along one axis.
+

@@ -116,7 +116,84 @@ judges, and the second has a row of its own (offset_repeat).
      - offset (repeat_diff_mv, two bisections from different ranges on one
        draw)
 
-3. Results of the own checks
+3. Findings of the review of the first build
+=============================================
+
+The first whole converter was reviewed again once it met every locked row on
+the schematic. Each finding is given below with its failing case, its
+severity, the fix and the run that covers it. The figures of the failing
+cases come from the review's own runs, and the figures of the fixes from the
+runs named in Section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The switch tracked in reset and idle, so the first track after
+       power-up came before any hold had charged the boost capacitor, and a
+       long idle let the boosted gate leak away.
+     - serious
+     - The switch holds in reset and idle and tracks only from the falling
+       edge of clock 0 to that of clock 2 of a frame.
+     - powerup (boost nodes at 0 V by .ic, every corner); hold_idle (1 ms
+       hold of the switch, every corner); idle (1 ms idle of the whole
+       converter at ff_hot, outside CI); controller bench
+   * - R12
+     - Bootstrap devices saw up to 2.32 V drain to source at each hold edge.
+     - serious
+     - Thick-oxide devices (g5v0d10v5) where the boosted gate or a kicked
+       node reaches them, a slow gate rise, and buffered select gates.
+     - stress (largest thin-oxide drain-source and gate-channel voltage,
+       every corner). Missed at ff_hot by 20 to 30 mV, listed in
+       signoff/pending
+   * - R13
+     - cdac_step left the comparator off the top plate, so the parasitic
+       read 1.78% at ff_hot against about 2.5% in the converter.
+     - serious
+     - cdac_step loads the top plate with the core in its reset phase and
+       the bias. The drawn core keeps its input routing short.
+     - cdac_step and fullscale on the extracted core, every corner
+   * - R14
+     - No converter bench read UNRES or the decision time, so a late
+       comparator could pass code_error.
+     - serious
+     - adc_dc reads all 90 decisions of its run.
+     - adc_dc (unresolved = 0, slowest clock edge to VALID at most
+       178.5 ns, every corner)
+   * - R15
+     - The signal pins sat near the test level during the bursts, so a leak
+       between the paths could not move the 50% point.
+     - minor
+     - The idle pin pair is driven 1 V differential away in each mode.
+     - testmode, every corner
+   * - R16
+     - sel_in and sel_test changed on one edge, so each change of mode
+       joined the two pin pairs.
+     - serious
+     - Break before make: the first edge of a change opens both selects and
+       the next one closes the new select.
+     - controller bench (four cases); testmode (current between the pin
+       pairs, conversion, bursts, conversion)
+   * - R17
+     - The converter benches used trapezoidal integration, which rings on
+       the floating clamp node of the switch.
+     - minor
+     - Gear integration in every converter bench.
+     - adc_dc with gear against trapezoidal at every corner (Section 4)
+   * - R18
+     - RST_N released near a clock edge with SOC and TEST high can load part
+       of a burst count.
+     - minor
+     - Not built yet: synchronous release of the controller's reset.
+     - listed with the model and flow work in signoff/pending
+
+4. Results of the own checks
 ============================
 
 The serious findings have benches of their own, which run in CI at every
