@@ -9,7 +9,7 @@ CORNERS = tt ss_cold ff_hot
 SEED   ?= 7
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core plot typ corners offset testmode crossings logic check clean
+.PHONY: all layout core plot typ corners offset testmode crossings idle logic check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -37,28 +37,32 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/comparator_core.gds doc/comparator_core_layout.png
 
 # Eight DC levels at typical
-typ: build/sar_ctrl.vvp
+typ: build/sar_ctrl.vvp layout
 	$(SIM) adc_dc --corner tt
 	grep '^level' $(call RUNS,adc_dc)/tt/run.log
 
-corners: build/sar_ctrl.vvp
+corners: build/sar_ctrl.vvp layout
 	for corner in $(CORNERS); do \
 	  $(SIM) adc_dc --corner $$corner || exit 1; \
 	  grep '^level' $(call RUNS,adc_dc)/$$corner/run.log; \
 	done
 
 # Offset over 30 mismatch draws from seed SEED
-offset:
+offset: layout
 	$(SIM) offset --corner tt --seed $(SEED)
 
-testmode: build/sar_ctrl.vvp
+testmode: build/sar_ctrl.vvp layout
 	$(SIM) testmode --corner tt
+
+# First conversion after 1 ms of idle, outside CI
+idle: build/sar_ctrl.vvp layout
+	$(SIM) idle --corner ff_hot
 
 # Block benches at the range crossings, outside CI
 CROSS_BENCHES = switch vtc_op decide cdac_step
 CROSS_CORNERS = ss_cold_rc_typ ff_hot_low_supply ss_cold_rc_low ff_hot_rc_high
 
-crossings:
+crossings: layout
 	mkdir -p build
 	rm -f build/crossings.log
 	for bench in $(CROSS_BENCHES); do \

@@ -38,13 +38,17 @@ xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35 
 * sampling gate
 * ---------------------------------------------------------------------------
 * Standard Vt and l=0.18 keep the off leakage into the top plate near
-* 0.1 nA at ff_hot. While boosted, the gates of xmn and xmbi sit up to
+* 0.1 nA at ff_hot. While boosted, the gates of xmn1, xmn2 and xmbi sit up to
 * vin+vdd (3.0 V at ff_hot) above their bulk. The inverted channel takes
 * that voltage off the oxide, so only vdd appears across it. The pfet
 * helps only near the top of the range and stays small to keep the
 * top-plate junction load low.
-xmn    mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=14  l=0.18  ad=4.06  as=4.06  pd=28.58  ps=28.58
-xmp    mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
+* Each device is two fingers about one shared top-plate diffusion, which
+* halves its junction load on the top plate.
+xmn1   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=2.03  as=1.015  pd=14.58  ps=0.29
+xmn2   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=2.03  as=1.015  pd=14.58  ps=0.29
+xmp1   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.58  as=0.29   pd=4.58   ps=0.29
+xmp2   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.58  as=0.29   pd=4.58   ps=0.29
 
 * ---------------------------------------------------------------------------
 * bootstrap

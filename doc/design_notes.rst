@@ -63,6 +63,53 @@ schematic and to 2.49% with the drawn core (cdac_step, ff_hot, signoff sim of
 2026-12-25), so the range is at its floor at ff_hot. fullscale still reads
 codes 2 and 1021 at -1.164 V and +1.164 V there.
 
+1.6 Bootstrap devices above the supply
+--------------------------------------
+
+The clamp grounds the stack node while the boosted gate is still at vin+vdd,
+and pass_gate and boost_bot are kicked below ground at each track edge. In
+the stress bench at ff_hot xmpu saw 2.17 V drain to source and xmgs and xmpd
+2.06 to 2.09 V gate to channel. xmtc, xmgs, xmpd, xmpu and xmbg are now thick
+oxide (g5v0d10v5), which sees at most 2.53 V against a 5.0 V gate rating.
+
+1.7 Sampling device oxide at the start of tracking
+--------------------------------------------------
+
+After a full-scale step between samples the boosted gate reached vin+vdd
+within 0.3 ns while the top plate still held the last sample, which put
+2.25 V from gate to top plate on the sampling device at ff_hot. xmbg is now
+narrow, so the gate rises over about 5 ns of the 714 ns track phase, and the
+resistance is unchanged.
+
+1.8 Select gates kicked past the rails
+--------------------------------------
+
+The 60 um and 120 um select gates couple every fast move of the node between
+the TGs into their drivers. At ff_hot sel_in_b went to -0.43 V and sel_in
+0.25 V above the supply. Each select TG now has two drivers of 16/32 um of
+its own, so the port sees only the first driver's gate. These drivers leak,
+so one switch in hold draws 2.67 uA at ff_hot against 0.29 uA before
+(operating point of one switch, signoff sim of 2026-12-25). That is about
+9.4 uW of the rise of converter power at ff_hot from 10.1 uW to 22.8 uW
+(adc_dc). Power is a row at tt only, where the converter draws 8.25 uW.
+
+1.9 Slow clamp and tracking distortion
+--------------------------------------
+
+With the clamp devices of the bootstrap at 1 um, the gate fell slowly at the
+hold edge, the turn-off instant followed vin, and tracking distortion at
+ss_cold rose from -74 to -69 dBc. At 2 um it reads -73.2 dBc (tracking,
+ss_cold, signoff run of 2026-12-25).
+
+1.10 Top-plate parasitic at the low-cap crossing
+------------------------------------------------
+
+At ss with low res and cap the top-plate parasitic read 0.02511 of C_T on the
+extracted core, just over its 0.025 limit (make crossings). The sampling
+devices are now two fingers each about one shared top-plate diffusion, which
+halves their junction load on the top plate, and the figure reads 0.02467
+there with the switch resistance unchanged.
+
 2. Controller and co-simulation
 ===============================
 
@@ -181,6 +228,13 @@ The tracking bench first bounded the step to its 2 ns print step, so the
 reltol of 1e-4 it takes 3.5 CPU minutes at ss_cold, and a 10 ns bound gives
 the same distortion within 0.01 dB.
 
+3.9 Idle run stopped at its own SOC edge
+----------------------------------------
+
+The first 1 ms idle run of the whole converter stopped at 1 ms with a time
+step too small, because the SOC edge fell exactly on a clock edge. The edge
+now comes a quarter clock later.
+
 4. Layout
 =========
 
@@ -218,4 +272,3 @@ coupling but gave them different neighbours, and the offset grew to
 Magic's contact types include their metal overlap, so via1 must be drawn at
 least 0.26 um and via2 at least 0.28 um wide, and via2 needs another
 0.045 um of metal2 along one axis.
-

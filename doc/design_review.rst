@@ -50,7 +50,7 @@ this project.
      - fatal
      - Standard-Vt sampling TG with a bootstrapped NMOS gate; LVT select TGs.
      - switch (resistance at every corner, droop); adc_dc levels in
-       alternating order. Tracking distortion: pending
+       alternating order; tracking (99 kHz full-scale sine at ss_cold)
    * - R5
      - Top-plate parasitic shrinks the converted range, so levels near full
        scale clip.
@@ -196,9 +196,10 @@ runs named in Section 4.
 4. Results of the own checks
 ============================
 
-The serious findings have benches of their own, which run in CI at every
-corner. The figures below are from the CI run of ``signoff run
-signoff/thole_sar.toml`` on 2026-12-24, all on the schematic.
+The findings have benches of their own, which run in CI at every corner
+unless the table says otherwise. The figures below are from the run of
+``signoff run signoff/thole_sar.toml`` on 2026-12-25. The comparator core is
+the extracted layout in every bench, and the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -213,59 +214,233 @@ signoff/thole_sar.toml`` on 2026-12-24, all on the schematic.
    * - R1
      - Channel current at 0.6 V, uA (vtc_op)
      - no limit
-     - 3.17
-     - 0.61
-     - 7.54
+     - 2.72
+     - 0.50
+     - 6.76
    * - R1, R3
      - Relative sensitivity (1/I) dI/dVin, 1/V (vtc_op)
      - at least 10
-     - 19.6
+     - 19.9
      - 28.1
-     - 14.3
+     - 14.6
    * - R3
      - Starve capacity over the input device's current (vtc_op)
      - at least 2
-     - 21.4
-     - 95.9
-     - 10.5
+     - 23.7
+     - 106.6
+     - 11.4
    * - R3
      - Input-referred noise, mV, an estimate from .noise (noise)
      - at most 0.3
-     - 0.190
-     - 0.141
-     - 0.238
+     - 0.168
+     - 0.121
+     - 0.206
    * - R1
      - Clock edge to valid at 1 mV, ns (decide)
      - at most 178.5
-     - 18.5
-     - 76.2
-     - 9.3
+     - 29.9
+     - 124.7
+     - 14.6
    * - R4
      - Select and sampling TG in series, 0 to 1.2 V, worst ohm (switch)
      - at most 300
-     - 140.5
-     - 274.1
-     - 114.5
+     - 139.3
+     - 273.2
+     - 112.9
    * - R4
      - Top-plate droop over a 4.6 us hold, mV (switch)
      - at most 0.234
-     - 0.0006
+     - 0.0007
      - 0.0003
-     - 0.0302
-   * - R5
-     - Top-plate parasitic over C_T (cdac_step)
+     - 0.0301
+   * - R4
+     - Tracking distortion, 99 kHz full-scale sine, dBc (tracking)
+     - at most -70
+     - not in CI
+     - -73.2
+     - not in CI
+   * - R5, R13
+     - Top-plate parasitic over C_T, core as load (cdac_step)
      - at most 0.025
-     - 0.0150
-     - 0.0128
+     - 0.0208
      - 0.0178
-   * - R5
+     - 0.0249
+   * - R5, R13
      - Codes at -1.164 V and +1.164 V (fullscale)
      - not 0, not 1023
-     - 5, 1018
-     - 7, 1016
-     - 3, 1020
+     - 4, 1019
+     - 6, 1017
+     - 2, 1021
+   * - R11
+     - First code after power-up against the same level later, LSB (powerup)
+     - at most 1
+     - 0
+     - 0
+     - 0
+   * - R11
+     - Boosted gate after a 1 ms hold against one frame, mV (hold_idle)
+     - at most 10
+     - 0.002
+     - 0.109
+     - 0.031
+   * - R12
+     - Largest thin-oxide drain-source voltage, V (stress)
+     - at most 1.98
+     - 1.818
+     - 1.694
+     - 2.000 (missed)
+   * - R12
+     - Largest thin-oxide gate-channel voltage, V (stress)
+     - at most 1.98
+     - 1.826
+     - 1.705
+     - 2.007 (missed)
+   * - R14
+     - Unresolved decisions in 90 (adc_dc)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - R14
+     - Slowest clock edge to VALID, ns (adc_dc)
+     - at most 178.5
+     - 31.1
+     - 129.6
+     - 15.7
+   * - R16
+     - Current between the pin pairs, uA, two samples (testmode)
+     - at most 100
+     - 29.3, 29.0
+     - 13.9, 13.7
+     - 64.7, 65.2
+   * - 
+     - Systematic offset of the core, no mismatch, mV (offset)
+     - at most 0.5
+     - 0.068
+     - 0.049
+     - 0.088
+   * - 
+     - Dip of the bias node during evaluations, mV (adc_dc)
+     - no limit
+     - 21.9
+     - 13.6
+     - 30.3
 
 The noise figure integrates the input-referred density of the two discharge
 channels from 100 Hz to 1/(2 t_d), with t_d the zero-input discharge time
-(13.8 ns at tt). The detectors and the latch are left out, and ngspice has no
-periodic noise analysis, so the figure is an estimate.
+(19.8 ns at tt). The detectors and the latch are left out, and ngspice has no
+periodic noise analysis, so the figure is an estimate. The tracking bench
+runs at ss_cold only in CI, where the sampling path has its highest
+resistance.
+
+The stress rows miss at ff_hot only, where the limit equals the supply. The
+output of the sample inverter and of the select drivers overshoots the 1.98 V
+rail by about 20 mV at each edge, boost_bot is kicked below ground at the
+hold edge, and a pin tracked at 0 V dips 4 mV below ground through its 100 ohm
+source, so a device whose gate sits at the supply sees a few mV more than it.
+The thick-oxide devices of the bootstrap see at most 2.53 V against their
+5.0 V gate rating. The rows stand in signoff/pending with these figures.
+
+5. Comparisons and crossings
+============================
+
+5.1 Integration method
+----------------------
+
+adc_dc was run with gear and with trapezoidal integration at each corner on
+the schematic, before the switch repairs of R12 and before the core was
+drawn (signoff sim of adc_dc on 2026-12-25, the trapezoidal run from a copy
+of the deck). The codes of the eight levels agree within 1 code, and the
+power within 0.4%. The whole-converter benches use gear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 14 15 15
+
+   * - Corner
+     - Codes, gear (trapezoidal where it differs)
+     - Power gear, uW
+     - Power trap, uW
+     - Code error gear / trap, LSB
+   * - tt
+     - 16, 999 (998), 159, 846, 311 (312), 699, 459, 551
+     - 5.858
+     - 5.881
+     - 0.49 / 0.58
+   * - ss_cold
+     - 17, 997, 160, 845, 312, 698, 459, 551
+     - 5.306
+     - 5.320
+     - 0.59 / 0.59
+   * - ff_hot
+     - 14, 1000, 158, 848, 311, 699, 459, 551
+     - 10.087
+     - 10.126
+     - 0.44 / 0.44
+
+5.2 Bias dip
+------------
+
+The bias node dips by 13.6 to 30.3 mV during evaluations (Section 4). The dip
+is common to both channels, and near zero input the starve devices run far
+below their capacity. With a source of 26.5 mV in series with vbn in a copy
+of the offset deck, the offsets of four mismatch draws at ff_hot moved by at
+most 0.02 mV, the resolution of the search (signoff sim of offset, ff_hot,
+four samples, extracted core, 2026-12-25).
+
+5.3 Range crossings
+-------------------
+
+The block benches were run once at the crossings that the three corners
+leave out, with ``make crossings`` on 2026-12-25 (crossings/crossings.toml,
+extracted core, other blocks on the schematic). The first run read a
+top-plate parasitic of 0.02511 of C_T at ss with low res and cap, against
+0.025, and the sampling devices were then folded about a shared top-plate
+diffusion (design notes, Section 1.10). The switch and cdac_step figures below
+are from the run after that change, and every block meets its rows at every
+crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure (bench)
+     - ss, -40 C, 1.62 V
+     - ff, 85 C, 1.62 V, low RC
+     - ss, -40 C, 1.62 V, low RC
+     - ff, 85 C, 1.98 V, high RC
+   * - Worst TG resistance, ohm (switch)
+     - 274.8
+     - 166.0
+     - 276.0
+     - 111.8
+   * - Droop over 4.6 us, mV (switch)
+     - 0.0005
+     - 0.0281
+     - 0.0005
+     - 0.0277
+   * - Relative sensitivity, 1/V (vtc_op)
+     - 28.1
+     - 14.5
+     - 28.1
+     - 14.5
+   * - Starve capacity ratio (vtc_op)
+     - 118.1
+     - 7.9
+     - 133.4
+     - 9.1
+   * - 1 mV decided, clock edge to valid, ns (decide)
+     - yes, 124.3
+     - yes, 15.2
+     - yes, 123.9
+     - yes, 14.7
+   * - G8 settling, ns (cdac_step)
+     - 28.9
+     - 19.2
+     - 24.3
+     - 26.7
+   * - Top-plate parasitic over C_T (cdac_step)
+     - 0.0207
+     - 0.0245
+     - 0.0247
+     - 0.0174

@@ -13,10 +13,13 @@ every die.
 
 Each input is sampled through an LVT select transmission gate and a sampling
 transmission gate with a bootstrapped NMOS gate onto the top plate of its half
-of a binary CDAC of 512 MIM units. The CDAC keeps its common mode at 0.6 V
+of a binary CDAC of 512 MIM units. The switch holds in reset and idle, which
+keeps its boost capacitor charged, and tracks from the falling edge of clock 0
+to that of clock 2 of every frame. The CDAC keeps its common mode at 0.6 V
 through the conversion. The conversion controller is SystemVerilog, run in
 ngspice through d_cosim, and drives the analog blocks through kit standard-cell
-buffers.
+buffers. The comparator core is drawn by a short Magic script with a
+common-centroid input pair, and every bench simulates its extracted netlist.
 
 ## 1. Block diagram
 
@@ -36,33 +39,51 @@ The blocks are one SPICE subcircuit a file.
 |---|---|
 | Input select and sampling switch | cells/sample_switch.spice |
 | CDAC half with bottom-plate drivers | cells/cdac_half.spice |
-| Comparator core (VTC pair, TDC latch, hold latch) | cells/comparator_core.spice |
+| Comparator core (VTC pair, TDC latch, hold latch) | cells/comparator_core.spice, layout/comparator_core.tcl |
 | Starve bias | cells/bias.spice |
 | Top level | cells/thole_sar.spice |
 | Controller | rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv |
 
+The comparator core is the only drawn block. Its four input devices (two 6/2
+a side, each folded into two 3/2 fingers) sit in one row A A B B B B A A
+between dummies, inside a substrate tap ring, on one shared source node. The
+channels, detectors, TDC latch and hold latches are mirrored about the axis of
+the row, and the clock buffers and the valid path sit on it. The layout
+measures 2628 um2 and is shown in doc/comparator_core_layout.png.
+
 ## 2. Results
 
-The table below gives every figure from the CI run of `signoff run
-signoff/thole_sar.toml` on 2026-12-24. Every figure is from the schematic (with
-junction areas and estimated wire loads). The comparator core is not drawn yet,
-so no figure comes from the extracted core, and the real-number model is not
-built yet. Offset sigma is taken over 30 fixed-seed mismatch samples a corner.
+The table below gives every figure from the run of `signoff run
+signoff/thole_sar.toml` on 2026-12-25. The comparator core is the extracted
+layout in every bench, and the switch, CDAC and bias are schematics with
+junction areas and estimated wire loads. The real-number model is not built
+yet. Offset sigma is taken over 30 fixed-seed mismatch samples a corner.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Comparator offset sigma | offset | at most 3 (stretch 1.5) | 1.074 | 1.086 | 1.057 | mV |
+| Comparator offset sigma | offset | at most 3 (stretch 1.5) | 1.169 | 1.171 | 1.168 | mV |
+| Comparator offset with no mismatch | offset | at most 0.5 | 0.068 | 0.049 | 0.088 | mV |
 | 1 mV decided correctly, both signs | decide | 1 | 1 | 1 | 1 | |
-| Clock edge to valid at 1 mV | decide | at most 178.5 | 18.5 | 76.2 | 9.3 | ns |
-| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.49 | 0.29 | 0.44 | LSB |
-| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 5.88 | 5.32 | 10.12 | uW |
-| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0, 0 | 0, 0 | 0, 0 | mV |
-| Comparator input-referred noise (estimate from .noise) | noise | at most 0.3 | 0.190 | 0.141 | 0.238 | mV |
-| Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 5 / 1018 | 7 / 1016 | 3 / 1020 | |
+| Clock edge to valid at 1 mV | decide | at most 178.5 | 29.9 | 124.7 | 14.6 | ns |
+| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.37 | 0.39 | 0.51 | LSB |
+| Unresolved decisions, all conversions | adc_dc | 0 | 0 | 0 | 0 | |
+| Slowest clock edge to valid, all decisions | adc_dc | at most 178.5 | 31.1 | 129.6 | 15.7 | ns |
+| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 8.25 | 7.15 | 22.85 | uW |
+| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0, 0 | 0, 0 | 0, 0.25 | mV |
+| Comparator input-referred noise (estimate from .noise) | noise | at most 0.3 | 0.168 | 0.121 | 0.206 | mV |
+| Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 4 / 1019 | 6 / 1017 | 2 / 1021 | |
+| Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.2 | | dBc |
 
 The power at ss_cold and ff_hot is printed by the same run but judged only at
-tt. The SNDR rows, the agreement of model and transistors, and the slack of
-the controller's flow are not measured yet and stand in signoff/pending.
+tt. At ff_hot about 9.4 uW of it is leakage of the select gate drivers of the
+two switches. The figures of the block benches and of the review findings are
+in Section 4 of doc/design_review.rst.
+
+The core's own configuration, `signoff run signoff/comparator_core.toml` on
+2026-12-25, gives SIGNOFF PASS: zero errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match in netgen, and the 1 mV decision of the
+extracted core met at all three corners. The undrawn bias that feeds the core
+in its decide bench is included there as a schematic.
 
 ## 3. Pins
 
@@ -84,48 +105,71 @@ the controller's flow are not measured yet and stand in signoff/pending.
 | ERR | out | TCOUNT out of range in test mode |
 
 A conversion takes 14 clocks: three of sampling, ten decisions and one of
-output. In test mode the CDAC is held at midscale, the test pins are sampled,
-and TCOUNT frames of 4 clocks each give one comparator decision on TM_BIT with
+output. The switch tracks from the falling edge of clock 0 to that of clock 2.
+In test mode the CDAC is held at midscale, the test pins are sampled, and
+TCOUNT frames of 4 clocks each give one comparator decision on TM_BIT with
 TM_STROBE. The tester steps the DC on VTESTP and VTESTN to find the 50% point,
-and must reject every burst in which UNRES came with a strobe.
+and must reject every burst in which UNRES came with a strobe. At a change
+between conversion and test, both select TGs are open for one clock before
+the new one closes, and both are open in reset, so the two pin pairs are
+never joined.
 
 ## 4. Use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3, the
-sky130A PDK under `$PDK_ROOT` and the `signoff` command, which is the project's
-sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-The present verdict is SIGNOFF OPEN, with the open rows in signoff/pending.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen,
+KLayout, Python 3, the sky130A PDK under `$PDK_ROOT` and the `signoff`
+command, which is the project's sign-off. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off. The present verdict of the converter is
+SIGNOFF OPEN, with the open rows in signoff/pending.
 
     make typ      # converts the eight DC levels at tt and prints the codes
-    make check    # unit tests of the code fit and the controller testbench
+    make check    # unit tests of the code fit, the spectrum and the controller testbench
 
-Further targets: `make corners` (adc_dc at every corner), `make offset SEED=7`
-(offset sigma over 30 mismatch draws from seed 7) and `make testmode`. CI runs `.ci/run`, which builds from
-source, runs `make check`, runs `signoff run` on every configuration in
-signoff/ and prints signoff/pending.
+The make targets are listed below.
+
+| Target | What it does |
+|---|---|
+| all | builds the controller for d_cosim and draws the core into build/layout |
+| typ, corners | adc_dc at tt, or at every corner, and the codes of the eight levels |
+| offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt |
+| testmode | test-mode 50% point against the 511-to-512 transition at tt |
+| layout, core | draws the core, then DRC, LVS, extraction and its decide row |
+| plot | renders doc/comparator_core_layout.png from the drawn core |
+| crossings | block benches at the four range crossings, outside CI |
+| idle | first conversion after 1 ms of idle at ff_hot, outside CI (about 80 CPU minutes) |
+
+CI runs `.ci/run`, which builds from source, runs `make check`, runs
+`signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## 5. Run time
 
-CPU time of each bench at tt, one thread a run, from the user time of
-`signoff sim signoff/thole_sar.toml BENCH --corner tt` measured with
-/usr/bin/time on 2026-12-24. The whole spec check of the CI run took 1288 s
-on 8 cores.
+The table gives the time of each bench in the run of `signoff run
+signoff/thole_sar.toml` on 2026-12-25, summed over its runs at the three
+corners, from the start and end times of each run's files. Every run is one
+ngspice thread, and the machine ran nine at once on 8 cores, so the figures
+are close to CPU minutes. The spec check of that run took 1920 s on 8 cores,
+and the core's own configuration takes under a minute.
 
-| Bench | Runs at tt | CPU minutes at tt |
+| Bench | Runs | Minutes |
 |---|---|---|
-| offset | 31 (nominal and 30 samples) | 17.1 |
-| testmode | 2 samples | 14.5 |
-| adc_dc | 1 | 6.2 |
-| fullscale | 1 | 2.0 |
-| decide, noise, vtc_op, switch, cdac_step | 1 each | 0.26 together |
+| offset | 93 (nominal and 30 samples a corner) | 114 |
+| testmode | 6 (2 samples a corner) | 68 |
+| adc_dc | 3 | 33 |
+| fullscale | 3 | 7.4 |
+| powerup | 3 | 6.9 |
+| tracking | 1 (ss_cold) | 3.9 |
+| stress, hold_idle, decide, noise, vtc_op, switch, cdac_step | 3 each | 2.3 together |
 | logic (Icarus) | 1 | under 0.1 |
 
 ## 6. Not built yet
 
-The real-number model, the controller's OpenROAD flow, the comparator core
-layout with its extraction, the planted faults and the datasheet are not built
-yet. Each stands in signoff/pending with its reason, as do two known hazards:
-the select TGs switch on one edge with no break-before-make, and the
-whole-converter benches use trapezoidal integration. Design failures met so far
-are in doc/design_notes.rst, and the findings of the design review with the
-runs that cover them in doc/design_review.rst.
+The real-number model, the controller's OpenROAD flow with the delayed-clock
+run, the synchronous release of the reset (R18), two of the four planted
+faults and the datasheet are not built yet. Each stands in signoff/pending
+with its reason. Two own rows are measured misses and stand there too: the
+drain-source and gate-channel stress of the switch's thin-oxide devices at
+ff_hot, where the limit equals the supply and a few devices see 20 to 30 mV
+more. The first conversion after 1 ms of idle
+is run by `make idle` outside CI. Design
+failures met so far are in doc/design_notes.rst, and the findings of the
+design review with the runs that cover them in doc/design_review.rst.
