@@ -197,8 +197,8 @@ runs named in Section 4.
 ============================
 
 The findings have benches of their own, which run in CI at every corner
-unless the table says otherwise. The figures below are from the run of
-``signoff run signoff/thole_sar.toml`` on 2026-12-25. The comparator core is
+unless the table says otherwise. The figures below are from the CI run
+(``.ci/run`` on a clean clone of main) on 2026-12-25. The comparator core is
 the extracted layout in every bench, and the other blocks are schematics.
 
 .. list-table::
@@ -244,15 +244,15 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - R4
      - Select and sampling TG in series, 0 to 1.2 V, worst ohm (switch)
      - at most 300
-     - 139.3
-     - 273.2
-     - 112.9
+     - 139.7
+     - 273.8
+     - 113.0
    * - R4
      - Top-plate droop over a 4.6 us hold, mV (switch)
      - at most 0.234
-     - 0.0007
-     - 0.0003
-     - 0.0301
+     - 0.0009
+     - 0.0006
+     - 0.0277
    * - R4
      - Tracking distortion, 99 kHz full-scale sine, dBc (tracking)
      - at most -70
@@ -262,9 +262,9 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - R5, R13
      - Top-plate parasitic over C_T, core as load (cdac_step)
      - at most 0.025
-     - 0.0208
-     - 0.0178
-     - 0.0249
+     - 0.0205
+     - 0.0175
+     - 0.0245
    * - R5, R13
      - Codes at -1.164 V and +1.164 V (fullscale)
      - not 0, not 1023
@@ -280,9 +280,16 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - R11
      - Boosted gate after a 1 ms hold against one frame, mV (hold_idle)
      - at most 10
-     - 0.002
-     - 0.109
-     - 0.031
+     - 0.022
+     - 0.156
+     - 0.015
+   * - R11
+     - First code after 1 ms of idle against the next conversion, LSB
+       (idle, outside CI)
+     - at most 1
+     - not run
+     - not run
+     - 0
    * - R12
      - Largest thin-oxide drain-source voltage, V (stress)
      - at most 1.98
@@ -305,26 +312,26 @@ the extracted layout in every bench, and the other blocks are schematics.
      - Slowest clock edge to VALID, ns (adc_dc)
      - at most 178.5
      - 31.1
-     - 129.6
-     - 15.7
+     - 129.7
+     - 15.0
    * - R16
      - Current between the pin pairs, uA, two samples (testmode)
      - at most 100
-     - 29.3, 29.0
-     - 13.9, 13.7
-     - 64.7, 65.2
-   * - 
+     - 29.2, 29.2
+     - 13.9, 13.9
+     - 65.0, 65.2
+   * - own
      - Systematic offset of the core, no mismatch, mV (offset)
      - at most 0.5
      - 0.068
      - 0.049
      - 0.088
-   * - 
+   * - own
      - Dip of the bias node during evaluations, mV (adc_dc)
      - no limit
      - 21.9
      - 13.6
-     - 30.3
+     - 28.7
 
 The noise figure integrates the input-referred density of the two discharge
 channels from 100 Hz to 1/(2 t_d), with t_d the zero-input discharge time
@@ -332,6 +339,13 @@ channels from 100 Hz to 1/(2 t_d), with t_d the zero-input discharge time
 periodic noise analysis, so the figure is an estimate. The tracking bench
 runs at ss_cold only in CI, where the sampling path has its highest
 resistance.
+
+The idle bench runs the whole converter through 1 ms of idle with the clock
+running and SOC low, then converts. Its figure is from ``make idle`` (signoff
+sim of idle at ff_hot) on 2026-12-25, on the switch before its sampling
+devices were folded, and took 73 CPU minutes. The boost capacitor held
+1.98 V at the end of the idle, and the first conversion read 249 like the one
+after it.
 
 The stress rows miss at ff_hot only, where the limit equals the supply. The
 output of the sample inverter and of the select drivers overshoots the 1.98 V
@@ -381,7 +395,7 @@ power within 0.4%. The whole-converter benches use gear.
 5.2 Bias dip
 ------------
 
-The bias node dips by 13.6 to 30.3 mV during evaluations (Section 4). The dip
+The bias node dips by 13.6 to 28.7 mV during evaluations (Section 4). The dip
 is common to both channels, and near zero input the starve devices run far
 below their capacity. With a source of 26.5 mV in series with vbn in a copy
 of the offset deck, the offsets of four mismatch draws at ff_hot moved by at

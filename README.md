@@ -53,8 +53,8 @@ measures 2628 um2 and is shown in doc/comparator_core_layout.png.
 
 ## 2. Results
 
-The table below gives every figure from the run of `signoff run
-signoff/thole_sar.toml` on 2026-12-25. The comparator core is the extracted
+The table below gives every figure from the CI run (`.ci/run` on a clean
+clone of main) on 2026-12-25. The comparator core is the extracted
 layout in every bench, and the switch, CDAC and bias are schematics with
 junction areas and estimated wire loads. The real-number model is not built
 yet. Offset sigma is taken over 30 fixed-seed mismatch samples a corner.
@@ -65,11 +65,11 @@ yet. Offset sigma is taken over 30 fixed-seed mismatch samples a corner.
 | Comparator offset with no mismatch | offset | at most 0.5 | 0.068 | 0.049 | 0.088 | mV |
 | 1 mV decided correctly, both signs | decide | 1 | 1 | 1 | 1 | |
 | Clock edge to valid at 1 mV | decide | at most 178.5 | 29.9 | 124.7 | 14.6 | ns |
-| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.37 | 0.39 | 0.51 | LSB |
+| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.37 | 0.39 | 0.52 | LSB |
 | Unresolved decisions, all conversions | adc_dc | 0 | 0 | 0 | 0 | |
-| Slowest clock edge to valid, all decisions | adc_dc | at most 178.5 | 31.1 | 129.6 | 15.7 | ns |
-| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 8.25 | 7.15 | 22.85 | uW |
-| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0, 0 | 0, 0 | 0, 0.25 | mV |
+| Slowest clock edge to valid, all decisions | adc_dc | at most 178.5 | 31.1 | 129.7 | 15.0 | ns |
+| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 8.25 | 7.15 | 22.86 | uW |
+| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0, 0 | 0, 0 | 0, 0 | mV |
 | Comparator input-referred noise (estimate from .noise) | noise | at most 0.3 | 0.168 | 0.121 | 0.206 | mV |
 | Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 4 / 1019 | 6 / 1017 | 2 / 1021 | |
 | Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.2 | | dBc |
@@ -79,8 +79,8 @@ tt. At ff_hot about 9.4 uW of it is leakage of the select gate drivers of the
 two switches. The figures of the block benches and of the review findings are
 in Section 4 of doc/design_review.rst.
 
-The core's own configuration, `signoff run signoff/comparator_core.toml` on
-2026-12-25, gives SIGNOFF PASS: zero errors in the kit's KLayout deck and in
+The core's own configuration, `signoff run signoff/comparator_core.toml` in
+the same CI run, gives SIGNOFF PASS: zero errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match in netgen, and the 1 mV decision of the
 extracted core met at all three corners. The undrawn bias that feeds the core
 in its decide bench is included there as a schematic.
@@ -136,28 +136,28 @@ The make targets are listed below.
 | layout, core | draws the core, then DRC, LVS, extraction and its decide row |
 | plot | renders doc/comparator_core_layout.png from the drawn core |
 | crossings | block benches at the four range crossings, outside CI |
-| idle | first conversion after 1 ms of idle at ff_hot, outside CI (about 80 CPU minutes) |
+| idle | first conversion after 1 ms of idle at ff_hot, outside CI (about 75 CPU minutes) |
 
 CI runs `.ci/run`, which builds from source, runs `make check`, runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## 5. Run time
 
-The table gives the time of each bench in the run of `signoff run
-signoff/thole_sar.toml` on 2026-12-25, summed over its runs at the three
-corners, from the start and end times of each run's files. Every run is one
-ngspice thread, and the machine ran nine at once on 8 cores, so the figures
-are close to CPU minutes. The spec check of that run took 1920 s on 8 cores,
-and the core's own configuration takes under a minute.
+The table gives the time of each bench in the CI run on 2026-12-25, summed
+over its runs at the three corners, from the start and end times of each
+run's files. Every run is one ngspice thread, and the machine ran about nine
+at once on 8 cores, so the figures are close to CPU minutes. The whole CI run
+took 29.7 minutes of wall time on 8 cores, of which the spec check of the
+converter took 1773 s and the core's own configuration under a minute.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| offset | 93 (nominal and 30 samples a corner) | 114 |
-| testmode | 6 (2 samples a corner) | 68 |
-| adc_dc | 3 | 33 |
-| fullscale | 3 | 7.4 |
-| powerup | 3 | 6.9 |
-| tracking | 1 (ss_cold) | 3.9 |
+| offset | 93 (nominal and 30 samples a corner) | 99.0 |
+| testmode | 6 (2 samples a corner) | 62.5 |
+| adc_dc | 3 | 26.8 |
+| fullscale | 3 | 8.5 |
+| powerup | 3 | 9.4 |
+| tracking | 1 (ss_cold) | 4.8 |
 | stress, hold_idle, decide, noise, vtc_op, switch, cdac_step | 3 each | 2.3 together |
 | logic (Icarus) | 1 | under 0.1 |
 
@@ -169,7 +169,10 @@ faults and the datasheet are not built yet. Each stands in signoff/pending
 with its reason. Two own rows are measured misses and stand there too: the
 drain-source and gate-channel stress of the switch's thin-oxide devices at
 ff_hot, where the limit equals the supply and a few devices see 20 to 30 mV
-more. The first conversion after 1 ms of idle
-is run by `make idle` outside CI. Design
-failures met so far are in doc/design_notes.rst, and the findings of the
-design review with the runs that cover them in doc/design_review.rst.
+more.
+
+The first conversion after 1 ms of idle is run by `make idle` outside CI. In
+its run of 2026-12-25 at ff_hot it read the same code as the conversion after
+it, as recorded in Section 4 of doc/design_review.rst. Design failures met so
+far are in doc/design_notes.rst, and the findings of the design review with
+the runs that cover them in doc/design_review.rst.
