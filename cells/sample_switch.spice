@@ -3,6 +3,8 @@
 * ---------------------------------------------------------------------------
 
 .subckt switch_inverter a y vdd vss
+* Twice the minimum width holds sample_b near the rails against the kicks
+* of the bootstrap. At 1/2 um it rose 34 mV above the supply at ff_hot.
 xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 .ends switch_inverter
@@ -75,7 +77,7 @@ xmgc   stack      sample_b   vss        vss        sky130_fd_pr__nfet_01v8      
 * track phase: cap across mid and gate
 * xmbg is narrow so that the gate rises over about 5 ns. A faster gate
 * reached vin+vdd while top still held the last sample, which put 2.25 V
-* across the oxide of xmn at its top end.
+* across the oxide of xmn1 and xmn2 at their top end.
 xmbi   mid        gate       boost_bot  vss        sky130_fd_pr__nfet_01v8       w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmpd   pass_gate  sample     boost_bot  vss        sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmpu   vdd        sample     pass_gate  vdd        sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5   ad=0.29  as=0.29  pd=2.58  ps=2.58

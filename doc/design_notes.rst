@@ -69,15 +69,18 @@ codes 2 and 1021 at -1.164 V and +1.164 V there.
 The clamp grounds the stack node while the boosted gate is still at vin+vdd,
 and pass_gate and boost_bot are kicked below ground at each track edge. In
 the stress bench at ff_hot xmpu saw 2.17 V drain to source and xmgs and xmpd
-2.06 to 2.09 V gate to channel. xmtc, xmgs, xmpd, xmpu and xmbg are now thick
-oxide (g5v0d10v5), which sees at most 2.53 V against a 5.0 V gate rating.
+2.06 to 2.09 V gate to channel (stress, ff_hot, schematic, signoff sim of
+2026-12-25). xmtc, xmgs, xmpd, xmpu and xmbg are now thick oxide
+(g5v0d10v5), which sees at most 2.53 V against a 5.0 V gate rating in the
+same bench after the change.
 
 1.7 Sampling device oxide at the start of tracking
 --------------------------------------------------
 
 After a full-scale step between samples the boosted gate reached vin+vdd
 within 0.3 ns while the top plate still held the last sample, which put
-2.25 V from gate to top plate on the sampling device at ff_hot. xmbg is now
+2.25 V from gate to top plate on the sampling device at ff_hot (stress,
+ff_hot, schematic, signoff sim of 2026-12-25). xmbg is now
 narrow, so the gate rises over about 5 ns of the 714 ns track phase, and the
 resistance is unchanged.
 
@@ -86,29 +89,34 @@ resistance is unchanged.
 
 The 60 um and 120 um select gates couple every fast move of the node between
 the TGs into their drivers. At ff_hot sel_in_b went to -0.43 V and sel_in
-0.25 V above the supply. Each select TG now has two drivers of 16/32 um of
+0.25 V above the supply (stress, ff_hot, schematic, signoff sim of
+2026-12-25). Each select TG now has two drivers of 16/32 um of
 its own, so the port sees only the first driver's gate. These drivers leak,
 so one switch in hold draws 2.67 uA at ff_hot against 0.29 uA before
 (operating point of one switch, signoff sim of 2026-12-25). That is about
-9.4 uW of the rise of converter power at ff_hot from 10.1 uW to 22.8 uW
-(adc_dc). Power is a row at tt only, where the converter draws 8.25 uW.
+9.4 uW of the rise of converter power at ff_hot from 10.1 uW (adc_dc,
+schematic, before the change) to 22.8 uW (adc_dc, extracted core, CI run of
+2026-12-25). Power is a row at tt only, where the converter draws 8.25 uW.
 
 1.9 Slow clamp and tracking distortion
 --------------------------------------
 
 With the clamp devices of the bootstrap at 1 um, the gate fell slowly at the
 hold edge, the turn-off instant followed vin, and tracking distortion at
-ss_cold rose from -74 to -69 dBc. At 2 um it reads -73.2 dBc (tracking,
-ss_cold, signoff run of 2026-12-25).
+ss_cold rose from -74 to -69 dBc (tracking, ss_cold, signoff sim of
+2026-12-25 on each switch). At 2 um it reads -73.2 dBc (tracking, ss_cold,
+CI run of 2026-12-25).
 
 1.10 Top-plate parasitic at the low-cap crossing
 ------------------------------------------------
 
 At ss with low res and cap the top-plate parasitic read 0.02511 of C_T on the
-extracted core, just over its 0.025 limit (make crossings). The sampling
+extracted core, just over its 0.025 limit (cdac_step, make crossings of
+2026-12-25). The sampling
 devices are now two fingers each about one shared top-plate diffusion, which
-halves their junction load on the top plate, and the figure reads 0.02467
-there with the switch resistance unchanged.
+halves their junction load on the top plate. The figure now reads 0.02467
+there, with the switch resistance unchanged (switch and cdac_step, make
+crossings after the change).
 
 2. Controller and co-simulation
 ===============================
@@ -141,9 +149,11 @@ VALID low through a burst to check it.
 sel_in and sel_test were both set from the next mode on one rising edge, so
 at a change of mode both select TGs conducted for their overlap. In testmode
 at tt with that controller, 3.06 mA flowed through a pin's source resistor
-while the other pair's select TG was on. The first edge of a change now opens
-both selects and the next edge closes the new one, and the same run reads
-about 10 uA, which is coupling across the open TG.
+while the other pair's select TG was on (testmode, tt, schematic, signoff sim
+of 2026-12-25). The first edge of a change now opens both selects and the
+next edge closes the new one. The same run then read about 10 uA, and the CI
+run of 2026-12-25 reads 14 to 65 uA across the corners with the repaired
+switch and the extracted core, which is coupling across the open TG.
 
 2.5 Edge count in the chained-burst case
 -----------------------------------------
@@ -235,6 +245,15 @@ The first 1 ms idle run of the whole converter stopped at 1 ms with a time
 step too small, because the SOC edge fell exactly on a clock edge. The edge
 now comes a quarter clock later.
 
+3.10 Pin-pair current window read at the ports
+----------------------------------------------
+
+The testmode figure of the current between the pin pairs took a select TG as
+on from the select ports of the switch. Once the switch drove each select
+gate through two drivers of its own, the nfet gate trailed the port, and the
+tail of its conduction fell outside the window. The window is now taken from
+the TG's own gates.
+
 4. Layout
 =========
 
@@ -243,7 +262,7 @@ now comes a quarter clock later.
 
 The first drawing used 8 um devices, so the input row was 8 um high, every
 channel wire climbed about 10 um and the discharge node carried 13.4 fF
-against the 2 fF estimate. The wide devices are now folded into 2 and 3 um
+in the extraction against the 2 fF estimate. The wide devices are now folded into 2 and 3 um
 fingers, which brought that node to 6.4 fF. The remaining wiring still costs
 time, and the extracted core decides 1 mV in 30 ns at tt against 20 ns for
 its schematic (decide, tt, signoff sim of 2026-12-25).
@@ -252,7 +271,8 @@ its schematic (decide, tt, signoff sim of 2026-12-25).
 -------------------------------
 
 A 6/2 device drawn as two 3/2 fingers carried 2.72 uA in a channel against
-3.17 uA for one 6 um device, because the kit's models are binned by width.
+3.17 uA for one 6 um device (vtc_op, tt, signoff sim of 2026-12-25 on each
+schematic), because the kit's models are binned by width.
 The schematic now lists the fingers as drawn, and vtc_op gives the same
 figures on the schematic and the extraction.
 
@@ -261,8 +281,9 @@ figures on the schematic and the extraction.
 
 A single row A A B B B B A A is a common centroid but cannot also mirror its
 wiring, so drn_p carries 18.9 fF against 16.3 fF on drn_n and inp 13.65 fF
-against 13.0 fF. The extracted core has a systematic offset of -0.07 mV at
-tt. Supply tracks placed between the two TDC latch nodes removed their
+against 13.0 fF in the extraction. The extracted core has a systematic
+offset of -0.07 mV at tt (offset, tt, no mismatch, signoff sim of
+2026-12-25). Supply tracks placed between the two TDC latch nodes removed their
 coupling but gave them different neighbours, and the offset grew to
 -0.13 mV, so the latch nodes keep adjacent tracks.
 

@@ -76,7 +76,7 @@ yet. Offset sigma is taken over 30 fixed-seed mismatch samples a corner.
 
 The power at ss_cold and ff_hot is printed by the same run but judged only at
 tt. At ff_hot about 9.4 uW of it is leakage of the select gate drivers of the
-two switches. The figures of the block benches and of the review findings are
+two switches, from an operating point of one switch (design notes, 1.8). The figures of the block benches and of the review findings are
 in Section 4 of doc/design_review.rst.
 
 The core's own configuration, `signoff run signoff/comparator_core.toml` in
