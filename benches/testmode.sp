@@ -52,6 +52,8 @@ save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 +    v(xadc.sel_in_p) v(xadc.sel_in_n) v(xadc.sel_test_p) v(xadc.sel_test_n)
 +    v(xadc.xswp.sel_in_b) v(xadc.xswp.sel_test_b)
 +    v(xadc.xswn.sel_in_b) v(xadc.xswn.sel_test_b)
++    v(xadc.xswp.sel_in_on) v(xadc.xswp.sel_test_on)
++    v(xadc.xswn.sel_in_on) v(xadc.xswn.sel_test_on)
 
 * Frame k of the conversions is cycles 14k to 14k+13, and its code is
 * read just after its EOC.
@@ -216,7 +218,8 @@ end
 * ---------------------------------------------------------------------------
 * current between the pin pairs
 * ---------------------------------------------------------------------------
-* A select TG counts as on from 10% of its swing on either gate. The current
+* A select TG counts as on from 10% of its swing on either of its own gates,
+* which trail the select port through the drivers of the switch. The current
 * of each source resistor is taken while the other pair's TG is on.
 let tmid_burst = 100*tclk
 let tmid_final = 170*tclk
@@ -235,10 +238,10 @@ if selected = 0
   let isolation_failed = 1
 end
 
-let on_in_p   = (v(xadc.sel_in_p)   gt 0.1*supply) or (v(xadc.xswp.sel_in_b)   lt 0.9*supply)
-let on_in_n   = (v(xadc.sel_in_n)   gt 0.1*supply) or (v(xadc.xswn.sel_in_b)   lt 0.9*supply)
-let on_test_p = (v(xadc.sel_test_p) gt 0.1*supply) or (v(xadc.xswp.sel_test_b) lt 0.9*supply)
-let on_test_n = (v(xadc.sel_test_n) gt 0.1*supply) or (v(xadc.xswn.sel_test_b) lt 0.9*supply)
+let on_in_p   = (v(xadc.xswp.sel_in_on)   gt 0.1*supply) or (v(xadc.xswp.sel_in_b)   lt 0.9*supply)
+let on_in_n   = (v(xadc.xswn.sel_in_on)   gt 0.1*supply) or (v(xadc.xswn.sel_in_b)   lt 0.9*supply)
+let on_test_p = (v(xadc.xswp.sel_test_on) gt 0.1*supply) or (v(xadc.xswp.sel_test_b) lt 0.9*supply)
+let on_test_n = (v(xadc.xswn.sel_test_on) gt 0.1*supply) or (v(xadc.xswn.sel_test_b) lt 0.9*supply)
 let cross_tp = vecmax(abs(on_in_p*(v(tstp_s) - v(vtestp))))/100
 let cross_tn = vecmax(abs(on_in_n*(v(tstn_s) - v(vtestn))))/100
 let cross_ip = vecmax(abs(on_test_p*(v(inp_s) - v(vinp))))/100
