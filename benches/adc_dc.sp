@@ -32,10 +32,13 @@ vtest   test_s 0     0.6
 rtestp  test_s vtestp  100
 rtestn  test_s vtestn  100
 
+* controller clock lag, raised by the delayed_clock row
+.param ctrl_delay = 0
+
 xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     clk rst_n high low low low low low low low low
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
-+     thole_sar
++     thole_sar  clock_lag={ctrl_delay}
 
 * Gear integration, because the trapezoidal rule rings on the floating clamp
 * node of the bootstrap.

@@ -5,19 +5,24 @@
 .subckt thole_sar vinp vinn vtestp vtestn vref vdda vssa vddd vssd
 + clk rst_n soc test tcount6 tcount5 tcount4 tcount3 tcount2 tcount1 tcount0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
++ params: clock_lag=0
 
 * ---------------------------------------------------------------------------
 * controller
 * ---------------------------------------------------------------------------
 * Bridge thresholds sit at mid supply, and every edge is set, because the
-* XSPICE default of 1 ns would hide the kit buffers' own delay.
+* XSPICE default of 1 ns would hide the kit buffers' own delay. clock_lag
+* stands for the insertion delay of the controller's clock tree, which the
+* comparator clock does not see.
 .model ctrl_sim   d_cosim     simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl.vvp"]
 .model to_logic   adc_bridge  in_low={vdd/2}  in_high={vdd/2}  rise_delay=50p  fall_delay=50p
+.model to_clock   adc_bridge  in_low={vdd/2}  in_high={vdd/2}  rise_delay={50p+clock_lag}  fall_delay={50p+clock_lag}
 .model to_analog  dac_bridge  out_low=0       out_high={vdd}   t_rise=200p     t_fall=200p
 
-ain    [clk rst_n soc test tcount6 tcount5 tcount4 tcount3 tcount2 tcount1 tcount0
+aclk   [clk]  [l_clk]  to_clock
+ain    [rst_n soc test tcount6 tcount5 tcount4 tcount3 tcount2 tcount1 tcount0
 +       b_outp b_outn b_valid]
-+      [l_clk l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0
++      [l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0
 +       l_outp l_outn l_valid]  to_logic
 
 actrl  [l_clk l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0

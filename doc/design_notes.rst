@@ -163,6 +163,16 @@ start of the next conversion, so it also caught the edge that opens sel_test
 for that conversion, and a correct controller failed. The check now allows
 exactly that one edge.
 
+2.6 Reset release through the synchroniser
+------------------------------------------
+
+Once RST_N was released through two flops, the controller bench still
+expected the idle outputs two edges after the release and failed. The check
+now expects the reset outputs for two edges and idle from the third. The
+converter benches count frames from the first rising edge, so their fixture
+now releases RST_N at a sixteenth of a period and gives two short clock
+pulses before cycle 0.
+
 3. Benches
 ==========
 

@@ -190,8 +190,13 @@ runs named in Section 4.
      - RST_N released near a clock edge with SOC and TEST high can load part
        of a burst count.
      - minor
-     - Not built yet: synchronous release of the controller's reset.
-     - listed with the model and flow work in signoff/pending
+     - Asynchronous assertion and release through two flops on the rising
+       edge, so the controller leaves reset on the second rising edge after
+       RST_N rises. The converter fixture gives two clock pulses after the
+       release, so the first frame still starts in cycle 0.
+     - controller bench (reset held for two edges, release at a rising edge
+       with SOC and TEST high and a full burst of nine); the flow's recovery
+       and removal timing of the reset flops
 
 4. Results of the own checks
 ============================

@@ -35,6 +35,26 @@ module sar_ctrl (
 );
 
     // -----------------------------------------------------------------------
+    // Reset, asserted at once and released on the clock
+    // -----------------------------------------------------------------------
+    // A release of RST_N near a rising edge would reach some flops before
+    // the edge and others after it, and could load part of a burst count.
+    // The release therefore passes two flops on the rising edge.
+
+    logic reset_meta_n;
+    logic reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta_n <= 1'b0;
+            reset_n      <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_n      <= reset_meta_n;
+        end
+    end
+
+    // -----------------------------------------------------------------------
     // Frame state
     // -----------------------------------------------------------------------
 
@@ -94,10 +114,8 @@ module sar_ctrl (
         end
     end
 
-    // Releasing RST_N near an edge is harmless while SOC is low, because
-    // every idle flop then loads its own reset value.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             mode        <= MODE_IDLE;
             phase       <= 4'd0;
             frames_left <= 7'd0;
@@ -134,8 +152,8 @@ module sar_ctrl (
                     : first_decision ? 1'b0
                     :                  ~result[0];
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             result            <= 10'd0;
             result_unresolved <= 1'b0;
         end else if (deciding) begin
@@ -162,8 +180,8 @@ module sar_ctrl (
                                                    && (phase <  PHASE_LAST))
                         || ((mode == MODE_BURST)   && (phase == PHASE_TRACK_LAST));
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             sample <= 1'b0;
             cmp_en <= 1'b0;
         end else begin
@@ -173,8 +191,8 @@ module sar_ctrl (
     end
 
     // CDAC steps after each capture, then midscale from decision 10 on
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             ctlp_h <= '1;
             ctlp_l <= '0;
             ctlp_0 <= 1'b1;
@@ -219,8 +237,8 @@ module sar_ctrl (
 
     assign test_wanted = (mode_next == MODE_BURST);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             sel_in   <= 1'b0;
             sel_test <= 1'b0;
         end else if (test_wanted ? sel_in : sel_test) begin
@@ -240,8 +258,8 @@ module sar_ctrl (
 
     assign conversion_done = (mode == MODE_CONVERT) && (phase == PHASE_LAST);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             d         <= 10'd0;
             eoc       <= 1'b0;
             unres     <= 1'b0;

@@ -447,6 +447,8 @@ module sar_ctrl_tb;
         idle_clocks(3);
         #(PERIOD / 4.0) rst_n = 1'b1;
         idle_clocks(2);
+        check(outputs === RESET_VALUE, "reset held for two edges after release");
+        idle_clocks(2);
         check(outputs === IDLE_VALUE, "idle after reset release");
 
         // Known inputs
@@ -590,6 +592,33 @@ module sar_ctrl_tb;
         @(negedge clk_ref) rst_n = 1'b1;
         idle_clocks(2);
         convert(-0.9, "after mid-frame reset");
+
+        // Reset released at a rising edge with SOC and TEST high. The first
+        // burst must hold the whole count, whichever edge takes the release.
+        rst_n = 1'b0;
+        @(negedge clk_ref);
+        soc    = 1'b1;
+        test   = 1'b1;
+        tcount = 7'd9;
+        idle_clocks(2);
+        begin
+            int strobes, dones, clocks;
+            strobes = strobe_count;
+            dones   = done_count;
+            clocks  = 0;
+            @(posedge clk) rst_n = 1'b1;
+            while (done_count == dones && clocks < 60) begin
+                @(posedge clk_ref);
+                clocks++;
+                if (clocks == 4) fork release_soc(); join_none
+            end
+            #(PERIOD / 4.0);
+            check(strobe_count - strobes == 9,
+                  $sformatf("reset released at an edge: %0d strobes before TM_DONE", strobe_count - strobes));
+            check(done_count - dones == 1, "reset released at an edge: no TM_DONE");
+            check(!err, "reset released at an edge: err raised");
+        end
+        expect_quiet(12, "after reset released at an edge");
 
         finish_run();
     end
