@@ -9,7 +9,7 @@ CORNERS = tt ss_cold ff_hot
 SEED   ?= 7
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core plot typ corners offset testmode crossings idle logic check clean
+.PHONY: all layout core plot typ corners offset testmode crossings idle logic flow check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -75,6 +75,11 @@ crossings: layout
 # Self-checking controller bench, prints failures and unknown outputs
 logic: build/sar_ctrl_tb.vvp
 	vvp -n build/sar_ctrl_tb.vvp
+
+# ORFS flow of the controller from scratch, prints its five figures
+flow:
+	$(SIM) flow
+	grep -E '^[a-z_]+ = ' $(call RUNS,flow)/tt/command.log
 
 check: build/sar_ctrl_tb.vvp
 	python3 -m unittest discover -s tests

@@ -123,7 +123,7 @@ from `signoff run` is signed off. The present verdict of the converter is
 SIGNOFF OPEN, with the open rows in signoff/pending.
 
     make typ      # converts the eight DC levels at tt and prints the codes
-    make check    # unit tests of the code fit, the spectrum and the controller testbench
+    make check    # unit tests of the code fit, the spectrum, the flow reader and the controller testbench
 
 The make targets are listed below.
 
@@ -137,6 +137,25 @@ The make targets are listed below.
 | plot | renders doc/comparator_core_layout.png from the drawn core |
 | crossings | block benches at the four range crossings, outside CI |
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI (about 75 CPU minutes) |
+| flow | the controller through ORFS on sky130hd from scratch in build/flow, and its five figures |
+
+The controller's flow (flow/config.mk and flow/constraint.sdc) takes its
+Liberty at two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V.
+At 1.60 V the cells are slower cold than hot. Every port budget counts from
+the CLK pin, because the comparator is clocked from that pin ahead of the
+controller's clock tree. After routing, each corner is timed alone in
+OpenSTA on the extracted parasitics with a 5% derate. The figures are given
+in the table below.
+
+| Figure | What it is |
+|---|---|
+| setup_slack_ns, hold_slack_ns | worse of the two corners, recovery and removal included |
+| route_violations | violations left by the detailed router |
+| power_uw | total at the ff corner with OpenSTA's default activity (0.1 toggles a clock period on every input) |
+| clock_insertion_ns | largest clock latency from the CLK pin to a register clock pin at the ss corner |
+
+The delayed-clock run will delay the controller's clock by clock_insertion_ns
+plus 0.5 ns.
 
 CI runs `.ci/run`, which builds from source, runs `make check`, runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
@@ -163,8 +182,7 @@ converter took 1773 s and the core's own configuration under a minute.
 
 ## 6. Not built yet
 
-The real-number model, the controller's OpenROAD flow with the delayed-clock
-run, the synchronous release of the reset (R18), two of the four planted
+The real-number model, the delayed-clock run of the controller, the synchronous release of the reset (R18), two of the four planted
 faults and the datasheet are not built yet. Each stands in signoff/pending
 with its reason. Two own rows are measured misses and stand there too: the
 drain-source and gate-channel stress of the switch's thin-oxide devices at
