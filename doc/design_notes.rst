@@ -303,3 +303,32 @@ coupling but gave them different neighbours, and the offset grew to
 Magic's contact types include their metal overlap, so via1 must be drawn at
 least 0.26 um and via2 at least 0.28 um wide, and via2 needs another
 0.045 um of metal2 along one axis.
+
+5. Controller flow
+==================
+
+5.1 The slow corner is cold
+---------------------------
+
+At 1.60 V the sky130hd cells are slower at -40 C than at 100 C. A trial
+routing of the controller had 5.38 ns of setup slack cold against 6.04 ns
+hot (flow, signoff sim of 2026-12-25), so the slow corner of the flow is
+ss_n40C_1v60, which is also the converter's ss_cold.
+
+5.2 Two corners in one timing session
+-------------------------------------
+
+With both Liberty corners loaded in one OpenSTA session, the second corner
+was timed with the first library's pin capacitances, about 30 ps off on
+hold and 60 ps on setup. The figures of the flow bench now come from one
+session a corner on the routed design and its parasitics. The flow's own
+repair still sees both corners at once, and its 0.1 ns hold margin covers
+that error.
+
+5.3 Insertion delay of the inverted-clock flops
+-----------------------------------------------
+
+The CDAC control flops that reset to 1 on the falling edge have no matching
+cell, so synthesis builds each from a set flop behind a clock inverter. Those
+inverters give the largest insertion delay, so clock_insertion_ns is the
+largest over both clock edges and not over the active edge alone.
