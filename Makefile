@@ -2,14 +2,16 @@
 # Makefile  builds, simulations and checks of thole-sar
 # ---------------------------------------------------------------------------
 
-CONFIG  = signoff/thole_sar.toml
-SIM     = signoff sim $(CONFIG)
-RUNS    = build/signoff/thole_sar.sim.$(1)/spec/$(1)
-CORNERS = tt ss_cold ff_hot
-SEED   ?= 7
-MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG       = signoff/thole_sar.toml
+SIM          = signoff sim $(CONFIG)
+RUNS         = build/signoff/thole_sar.sim.$(1)/spec/$(1)
+CORNERS      = tt ss_cold ff_hot
+SEED        ?= 7
+PLOTS       ?= vtc dc offset model
+PLOT_PYTHON ?= python3
+MAGIC        = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core plot typ corners offset testmode crossings idle logic check clean
+.PHONY: all layout core plot plots typ corners offset testmode crossings idle logic check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -35,6 +37,11 @@ core: layout
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/comparator_core.gds doc/comparator_core_layout.png
+
+# Datasheet plots from the recorded runs, with a fresh VTC curve at tt
+plots: layout
+	$(SIM) vtc_curve --corner tt
+	$(PLOT_PYTHON) doc/plots.py $(addprefix --plot ,$(PLOTS))
 
 # Eight DC levels at typical
 typ: build/sar_ctrl.vvp layout

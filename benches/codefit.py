@@ -47,8 +47,8 @@ def parse_levels(text, expected):
     return [levels[index] for index in sorted(levels)]
 
 
-def code_error(points):
-    """Largest |code - (gain * vin + offset)| in LSB, least-squares line."""
+def fit_line(points):
+    """Least-squares (gain, offset) of code against vin, in codes per volt."""
     count = len(points)
     if count < 3:
         raise FitError("at least three levels are needed for a fit")
@@ -64,7 +64,12 @@ def code_error(points):
     if gain <= 0:
         raise FitError(f"codes fall as the input rises (gain {gain:.4g} per volt)")
 
-    offset = mean_code - gain * mean_vin
+    return gain, mean_code - gain * mean_vin
+
+
+def code_error(points):
+    """Largest |code - (gain * vin + offset)| in LSB, least-squares line."""
+    gain, offset = fit_line(points)
     return max(abs(code - (gain * vin + offset)) for vin, code in points)
 
 

@@ -41,6 +41,12 @@ class KnownAnswer(unittest.TestCase):
         line = [(vin, round(300 + 400 * vin)) for vin in (-1.0, -0.5, 0.0, 0.5, 1.0)]
         self.assertAlmostEqual(codefit.code_error(line), 0.0, places=9)
 
+    def test_fit_line(self):
+        line = [(vin, 300 + 400 * vin) for vin in (-1.0, -0.5, 0.0, 0.5, 1.0)]
+        gain, offset = codefit.fit_line(line[::-1])
+        self.assertAlmostEqual(gain, 400.0, places=9)
+        self.assertAlmostEqual(offset, 300.0, places=9)
+
     def test_script_prints_figure(self):
         result = run_script("adc_dc_known.log")
         self.assertEqual(result.returncode, 0, result.stderr)

@@ -1,0 +1,4 @@
+# configuration excerpt without the model bench
+[[bench]]
+name = "offset"
+deck = "benches/offset.sp"
