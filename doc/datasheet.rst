@@ -1,0 +1,961 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  thole-sar converter datasheet
+.. ---------------------------------------------------------------------------
+
+=========================================================
+thole-sar 10-bit 200 kS/s differential SAR ADC datasheet
+=========================================================
+
+1. Description
+==============
+
+thole-sar is a 10-bit, 200 kS/s fully differential SAR ADC on SKY130 for the
+housekeeping monitor of optical-link transceivers, where it converts laser
+bias, received power, temperature and supply. Each input is sampled onto the
+top plate of its half of a binary CDAC of 512 MIM units, whose common mode
+stays at 0.6 V through the conversion. The comparator works in the time
+domain. A current-starved voltage-to-time converter (VTC) pair discharges two
+nodes at rates set by the two inputs, and a cross-coupled time-to-digital
+latch decides which node crossed first. The input offset of this comparator
+is the figure that matters most, so a test mode lets production test measure
+it on every die.
+
+The sampling path of each input is an LVT select transmission gate, which
+chooses the signal or the test pin, in series with a sampling transmission
+gate whose NMOS gate is bootstrapped. The conversion controller is
+SystemVerilog. It drives the switch and the CDAC through kit
+standard-cell buffers on the analog supply.
+
+1.1 Block diagram
+-----------------
+
+::
+
+   VINP ─┐                                                           ┌─ D[9:0], EOC, UNRES
+   VTESTP┴─[select TG]─[sample TG, boosted]─┬─ TOPP ─┐               │  TM_BIT, TM_STROBE
+                                            │ CDAC P │ ┌──────────┐  │  TM_DONE, ERR
+                                     drivers┴(VREF/0)├─┤comparator├──┤ sar_ctrl
+                                            ┌ CDAC N │ │VTC + TDC │  │  CLK, RST_N, SOC
+   VTESTN┬─[select TG]─[sample TG, boosted]─┴─ TOPN ─┘ └────┬─────┘  │  TEST, TCOUNT[6:0]
+   VINN ─┘                                             bias mirror   │
+
+1.2 Blocks
+----------
+
+The table lists each block with its netlist and the form in which the
+benches of this datasheet simulate it. Schematics carry junction areas and
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Block
+     - Netlist
+     - Simulated as
+   * - Comparator core (VTC pair, TDC latch, hold latch)
+     - cells/comparator_core.spice
+     - Extracted layout (capacitance only), drawn by layout/comparator_core.tcl
+   * - Starve bias
+     - cells/bias.spice
+     - Schematic
+   * - Input select and sampling switch
+     - cells/sample_switch.spice
+     - Schematic
+   * - CDAC half with bottom-plate drivers
+     - cells/cdac_half.spice
+     - Schematic
+   * - Top level and logic buffers
+     - cells/thole_sar.spice
+     - Schematic with kit standard-cell transistors
+   * - Controller
+     - rtl/sar_ctrl.sv
+     - RTL in Icarus through ngspice d_cosim
+
+2. Pins and timing
+==================
+
+2.1 Pins
+--------
+
+The pins of the converter are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - in
+     - Signal, 0 to 1.2 V each about a 0.6 V common mode
+   * - VTESTP, VTESTN
+     - in
+     - Test-mode DC, same range as the signal
+   * - VREF
+     - in
+     - 1.2 V reference
+   * - VDDA, VSSA
+     - supply
+     - Analog supply of the switch, CDAC, comparator, bias and logic buffers
+   * - VDDD, VSSD
+     - supply
+     - Logic supply of the controller
+   * - CLK
+     - in
+     - 2.8 MHz clock
+   * - RST_N
+     - in
+     - Reset, active low
+   * - SOC
+     - in
+     - Start of a conversion or of a test burst
+   * - TEST
+     - in
+     - Test mode when high, must be driven
+   * - TCOUNT[6:0]
+     - in
+     - Test decisions a burst, 4 to 64, must be driven
+   * - D[9:0]
+     - out
+     - Result, offset binary, with the 511-to-512 transition at zero input
+   * - EOC
+     - out
+     - High for one clock when a new result is on D
+   * - UNRES
+     - out
+     - A decision of this result, or this test decision, was unresolved
+   * - TM_BIT, TM_STROBE
+     - out
+     - Test decision and its strobe
+   * - TM_DONE
+     - out
+     - High with the last strobe of a burst
+   * - ERR
+     - out
+     - TCOUNT was out of range when a test burst was requested
+
+2.2 Conversion frame
+--------------------
+
+A conversion takes a frame of 14 clocks (5.0 us), so SOC held high gives
+exactly 200 kS/s. Clock k of a frame starts at its k-th rising edge, counted
+from 0. The comparator evaluates while CLK is high and resets while it is low.
+The controller captures each decision at the falling edge and steps the CDAC
+at the same edge, so the CDAC settles during the low half period. The table
+gives the clocks of a conversion frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Clock
+     - Conversion frame
+   * - 0
+     - SOC, TEST and TCOUNT were taken at the rising edge that starts it. The
+       switch starts tracking at its falling edge.
+   * - 1, 2
+     - Tracking. The switch holds from the falling edge of clock 2, which
+       gives 2 clocks (714 ns) of tracking.
+   * - 3
+     - Decision 1 (MSB), on the sampled charge alone. The falling edge
+       captures it and makes the G8 step.
+   * - 4 to 12
+     - Decisions 2 to 10, each after its CDAC step. Decision k is taken in
+       clock k + 2. The falling edge of clock 12 captures decision 10 and
+       returns the CDAC to midscale.
+   * - 13
+     - D and UNRES change and EOC rises at the rising edge that starts it.
+       The rising edge that ends it takes SOC for the next frame, and EOC
+       falls.
+
+A test frame is clocks 0 to 3 of a conversion frame with the CDAC held at
+midscale and the select TGs on the test pins, so each test decision is the
+twin of an MSB decision. A burst of TCOUNT test frames follows an SOC taken
+with TEST high.
+
+2.3 Pin timing
+--------------
+
+SOC, TEST and TCOUNT are read, and every output changes, at a rising edge of
+CLK. The table gives the edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Pin
+     - Read or changed
+   * - SOC
+     - Read at every rising edge in idle, at the edge that ends clock 13 of a
+       conversion, and at the edge that ends the last test frame of a burst.
+       An SOC during a frame is ignored.
+   * - TEST, TCOUNT
+     - Read with SOC only. TCOUNT is checked only when TEST is high.
+   * - D, UNRES (conversion)
+     - Change at the edge that starts clock 13 and hold until the same edge
+       of the next conversion, 13 clocks after the SOC edge.
+   * - EOC
+     - High during clock 13.
+   * - TM_BIT, TM_STROBE, UNRES (test)
+     - Change at the edge that ends clock 3 of each test frame. TM_STROBE is
+       high for one clock.
+   * - TM_DONE
+     - High with the last TM_STROBE of a burst.
+   * - ERR
+     - Set at an SOC taken with TEST high and TCOUNT outside 4 to 64, which
+       starts no burst. It is cleared at the next SOC that is taken.
+
+The setup and hold times of SOC, TEST and TCOUNT and the output delays are
+those of the controller's flops in the flow, which has not been run yet
+(Section 11).
+
+2.4 Reset
+---------
+
+RST_N low resets the controller asynchronously. In reset the switch holds,
+both select TGs are open, the CDAC is at midscale and every output is low.
+The switch also holds in idle, which keeps its boost capacitor charged for the
+first frame.
+
+The synchronous release of RST_N is not built yet (Section 11). Once built,
+the release passes through a two-flop synchroniser on the rising edge of CLK,
+so the controller leaves reset on the second rising edge after RST_N rises.
+Until then the controller leaves reset asynchronously, and RST_N must be
+released while SOC is low.
+
+2.5 Change of mode
+------------------
+
+At a change between conversion and test, the first rising edge opens both
+select TGs and the next one closes the new select. The two pin pairs are
+therefore never joined. The first frame after a change tracks the new pins
+for 1.5 clocks (536 ns) rather than 2.
+
+3. Operating conditions
+=======================
+
+The converter is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Unit
+   * - VDDA, VDDD
+     - 1.62 to 1.98
+     - V
+   * - Temperature
+     - -40 to 85
+     - C
+   * - VREF
+     - 1.2
+     - V
+   * - CLK
+     - 2.8
+     - MHz
+   * - VINP, VINN, VTESTP, VTESTN
+     - 0 to 1.2, common mode 0.6
+     - V
+
+Every figure is given at the three corners below, which the specification
+sets. VREF and the clock come from the testbench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - Process
+     - Supply, V
+     - Temperature, C
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+4. Electrical characteristics
+=============================
+
+4.1 Source of the figures
+-------------------------
+
+Unless a table says otherwise, the figures come from the CI run of
+2026-12-25 (``.ci/run`` on a clean clone of main). The netlist column names
+what was simulated:
+
+- core: the extracted comparator core with the bias schematic,
+- converter: the extracted core with the switch, CDAC, bias and kit buffers
+  as schematics, and the controller RTL where the bench runs it,
+- schematic: schematics alone,
+- model: the real-number SystemVerilog model.
+
+Offset sigma is taken over 30 fixed-seed mismatch samples a corner. A row
+that the specification or the project sets at fewer corners leaves the others
+blank.
+
+4.2 Converter
+-------------
+
+The converter figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 9 9 9 6 11
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - Code error, eight DC levels after gain and offset removal
+     - adc_dc
+     - 2 at tt, 3 at every corner
+     - 0.37
+     - 0.39
+     - 0.52
+     - LSB
+     - converter
+   * - Unresolved decisions in 90
+     - adc_dc
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - converter
+   * - Slowest clock edge to VALID, all decisions
+     - adc_dc
+     - 178.5
+     - 31.1
+     - 129.7
+     - 15.0
+     - ns
+     - converter
+   * - Codes at -1.164 V and +1.164 V
+     - fullscale
+     - not 0, not 1023
+     - 4, 1019
+     - 6, 1017
+     - 2, 1021
+     -
+     - converter
+   * - Tracking distortion, 99 kHz full-scale sine
+     - tracking
+     - -70
+     -
+     - -73.2
+     -
+     - dBc
+     - converter
+   * - First code after power-up against the same level later
+     - powerup
+     - 1
+     - 0
+     - 0
+     - 0
+     - LSB
+     - converter
+   * - First code after 1 ms of idle against the next (``make idle``)
+     - idle
+     - 1
+     -
+     -
+     - 0
+     - LSB
+     - converter
+   * - SNDR, near-Nyquist sine
+     - model
+     - 56 (stretch 59)
+     - not run
+     - not run
+     - not run
+     - dB
+     - model
+   * - Model against transistors, DC code set
+     - model
+     - 1
+     - not run
+     - not run
+     - not run
+     - LSB
+     - model
+   * - INL and DNL
+     - model
+     -
+     - not run
+     - not run
+     - not run
+     - LSB
+     - model
+
+The idle figure is from its run of 2026-12-25 at ff_hot outside CI, on the
+switch before its sampling devices were folded. Tracking distortion is judged
+at ss_cold only, where the sampling path has its highest resistance.
+
+4.3 Comparator
+--------------
+
+The comparator figures are listed below. The VTC gain and channel delay rows
+come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 9 9 9 6 11
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - Input offset sigma before trim
+     - offset
+     - 3 (stretch 1.5)
+     - 1.169
+     - 1.171
+     - 1.168
+     - mV
+     - core
+   * - Input offset with no mismatch
+     - offset
+     - 0.5
+     - 0.068
+     - 0.049
+     - 0.088
+     - mV
+     - core
+   * - 1 mV of either sign decided correctly
+     - decide
+     - 1
+     - 1
+     - 1
+     - 1
+     -
+     - core
+   * - Clock edge to VALID at 1 mV, first decision from rest
+     - decide
+     - 178.5
+     - 29.9
+     - 124.7
+     - 14.6
+     - ns
+     - core
+   * - Input-referred noise, an estimate from .noise
+     - noise
+     - 0.3
+     - 0.168
+     - 0.121
+     - 0.206
+     - mV rms
+     - core
+   * - Channel current at 0.6 V
+     - vtc_op
+     -
+     - 2.72
+     - 0.50
+     - 6.76
+     - uA
+     - core
+   * - Relative sensitivity (1/I) dI/dVin
+     - vtc_op
+     - at least 10
+     - 19.9
+     - 28.1
+     - 14.6
+     - 1/V
+     - core
+   * - Starve capacity over the input device current
+     - vtc_op
+     - at least 2
+     - 23.7
+     - 106.6
+     - 11.4
+     -
+     - core
+   * - VTC gain, channel time difference between -1 mV and +1 mV
+     - vtc_curve
+     -
+     - 281
+     -
+     -
+     - ps/mV
+     - core
+   * - Channel delay at zero input, clock edge to X at VDD/2
+     - vtc_curve
+     -
+     - 16.4
+     -
+     -
+     - ns
+     - core
+   * - Clock edge to VALID at zero input, steady clocking
+     - vtc_curve
+     -
+     - 25.8
+     -
+     -
+     - ns
+     - core
+   * - Clock edge to VALID at zero input, first decision from rest
+     - vtc_curve
+     -
+     - 30.4
+     -
+     -
+     - ns
+     - core
+
+The first decision from the operating point is slower than the decisions
+that follow it, because the internal nodes of the discharge channels start
+from their rest levels, which a reset phase of 178 ns does not restore. A
+copy of the vtc_curve deck that probed the shared source of the channels
+read 0.41 V before the first decision and 0.18 V before the later ones (tt,
+2026-12-25). The MSB of a conversion and every test decision follow a stop
+of the comparator clock (four clocks between conversions, three between test
+decisions), and can be slower in the same way. The decide bench takes its
+first decision from the operating point too, so its delay row covers this
+case. The VTC curve of Section 10 shows steady clocking.
+
+4.4 Sampling path and CDAC
+--------------------------
+
+The figures of the sampling path and the CDAC are listed below. C_T and the
+G8 settling time come from signoff sim of cdac_step at the three corners on
+2026-12-25, which gives the same top-plate parasitic as the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 9 9 9 6 11
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - Select and sampling TG in series, worst over 0 to 1.2 V
+     - switch
+     - 300
+     - 139.7
+     - 273.8
+     - 113.0
+     - ohm
+     - schematic
+   * - Top-plate droop over a 4.6 us hold
+     - switch
+     - 0.234
+     - 0.0009
+     - 0.0006
+     - 0.0277
+     - mV
+     - schematic
+   * - Boosted gate after a 1 ms hold against one frame
+     - hold_idle
+     - 10
+     - 0.022
+     - 0.156
+     - 0.015
+     - mV
+     - schematic
+   * - Total capacitance C_T of one CDAC half
+     - cdac_step
+     -
+     - 10.16
+     - 12.01
+     - 8.51
+     - pF
+     - converter
+   * - Top-plate parasitic Cp over C_T, core as load
+     - cdac_step
+     - 0.025
+     - 0.0205
+     - 0.0175
+     - 0.0245
+     -
+     - converter
+   * - G8 half step settled to 0.25 LSB
+     - cdac_step
+     - 178.5
+     - 24.9
+     - 34.2
+     - 19.0
+     - ns
+     - converter
+   * - Largest thin-oxide drain-source voltage, full-scale input
+     - stress
+     - 1.98
+     - 1.818
+     - 1.694
+     - 2.000
+     - V
+     - schematic
+   * - Largest thin-oxide gate-channel voltage, full-scale input
+     - stress
+     - 1.98
+     - 1.826
+     - 1.705
+     - 2.007
+     - V
+     - schematic
+
+Both stress rows miss at ff_hot, where the limit equals the supply (Section
+11).
+
+4.5 Test mode
+-------------
+
+The test-mode figures are listed below, each over two mismatch samples a
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 9 9 9 6 11
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - 50% point against the 511-to-512 transition, 0.25 mV steps
+     - testmode
+     - 1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - mV
+     - converter
+   * - Current through a source resistor of one pin pair while the other
+       pair's select TG is on
+     - testmode
+     - 100
+     - 29.2, 29.2
+     - 13.9, 13.9
+     - 65.0, 65.2
+     - uA
+     - converter
+
+5. Input range and gain error
+=============================
+
+The top-plate parasitic Cp is sampled with the signal but takes no part in
+the CDAC steps, so the converted differential range is
+
+   range = 2.4 V * C_T / (C_T + Cp) = 2.4 V / (1 + Cp/C_T).
+
+The gain error is range / 2.4 V - 1, and one LSB is range / 1024. Inputs
+beyond the range read 0 or 1023. The table gives the range from the
+top-plate parasitic of cdac_step and, as a check, the range implied by the
+two codes of the fullscale bench, which span 2.328 V. The check is good to
+about one code in 1015, or 0.1%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Cp/C_T (cdac_step)
+     - 0.0205
+     - 0.0175
+     - 0.0245
+     -
+   * - Range from Cp/C_T
+     - 2.352
+     - 2.359
+     - 2.343
+     - V
+   * - Gain error
+     - -2.01
+     - -1.72
+     - -2.39
+     - percent
+   * - LSB
+     - 2.297
+     - 2.303
+     - 2.288
+     - mV
+   * - Range from the fullscale codes
+     - 2.349
+     - 2.358
+     - 2.339
+     - V
+   * - Gain error from the fullscale codes
+     - -2.14
+     - -1.75
+     - -2.52
+     - percent
+
+The least-squares line through the eight adc_dc levels at tt has a slope of
+435.7 codes per volt (signoff sim of adc_dc at tt, 2026-12-25, which repeats
+the code error and power of the CI run), a range of 2.350 V.
+
+6. Driving the inputs
+=====================
+
+While the switch holds, the top plate of each side keeps its sample, and the
+CDAC returns it to that sample when it resets to midscale. Each pin therefore
+supplies the charge (C_T + Cp) * dV at the start of tracking, where dV is the
+change of that pin since the previous sample. A DC input draws almost no
+charge. A full-scale step of one pin (1.2 V) draws 12.4 pC at tt, 14.7 pC at
+ss_cold and 10.5 pC at ff_hot. Repeated at every sample, this is an average
+current of 2.5, 2.9 and 2.1 uA.
+
+The source must settle within the tracking time. For a single pole with time
+constant tau = (Rs + Ron) * (C_T + Cp), a full-scale differential step settles
+to 0.5 LSB after ln(2048) = 7.62 tau. With 714 ns of tracking, tau must be at
+most 93.7 ns. The table gives the largest source resistance Rs a pin, worked
+from C_T and Cp of cdac_step and the worst TG resistance Ron of the switch
+bench. It is a calculation from those figures, not a simulation, and it
+leaves out the source's own capacitance and the kickback of the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - C_T + Cp
+     - 10.36
+     - 12.22
+     - 8.72
+     - pF
+   * - Ron, worst over 0 to 1.2 V (switch)
+     - 140
+     - 274
+     - 113
+     - ohm
+   * - Largest Rs, 714 ns of tracking
+     - 8.9
+     - 7.4
+     - 10.6
+     - kohm
+   * - Largest Rs, first frame after a change of mode (536 ns)
+     - 6.6
+     - 5.5
+     - 7.9
+     - kohm
+
+The limits hold for a full-scale step between two samples. An input that
+moves little between samples draws little charge, so a larger Rs still
+settles to 0.5 LSB as long as the step times exp(-t/tau) stays below it.
+
+7. Power
+========
+
+The power drawn from VDDA and VREF at 200 kS/s with SOC held high is listed
+below. It includes the logic buffers on the analog supply and is measured in
+adc_dc over seven whole frames. The controller on VDDD is reported by the
+flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 10 10 10 10
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - VDDA and VREF, converter
+     - adc_dc
+     - 20 at tt
+     - 8.25
+     - 7.15
+     - 22.86
+     - uW
+   * - VDDD, controller
+     - flow
+     -
+     - not run
+     -
+     -
+     - uW
+
+The specification sets power at tt only. At ff_hot the converter draws
+22.86 uW, of which about 9.4 uW is leakage of the select gate drivers of the
+two switches (thole-sar design notes, Section 1.8). At tt a conversion costs
+41 pJ from VDDA and VREF.
+
+8. Comparator noise
+===================
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient, so no transient figure of this datasheet contains noise. The
+comparator noise is an estimate from .noise. A second core is held in
+evaluation with its X nodes at mid-swing, and the input-referred density of
+the difference of the two discharge currents is integrated from 100 Hz to
+1/(2 t_d), where t_d is the discharge time at zero input from a transient of
+the same bench (19.8 ns at tt). The detectors and the TDC latch are left out.
+The estimate is 0.168 mV rms at tt, 0.121 mV at ss_cold and 0.206 mV at
+ff_hot, against 0.66 mV rms of quantization noise.
+
+9. Production test of the comparator offset
+===========================================
+
+9.1 Procedure
+-------------
+
+In test mode the CDAC is held at midscale and the test pins are sampled
+through the same sampling TGs as the signal, so each test decision sees the
+offset and the charge injection of an MSB decision. The 50% point of the
+test decisions is the input-referred offset of the comparator, and the
+specification requires it to agree within 1 mV with the 511-to-512
+transition found by conversion. The offset of one die is found as follows:
+
+1. Drive TEST high and TCOUNT to the number N of decisions a step (4 to 64).
+2. With SOC low, apply the differential level V on the test pins about the
+   common mode (VTESTP = 0.6 V + V/2, VTESTN = 0.6 V - V/2) and let it
+   settle.
+3. Raise SOC for one rising edge. The controller runs N test frames of
+   4 clocks. Each gives one decision on TM_BIT with TM_STROBE, where 1 means
+   that VTESTP was the higher, and TM_DONE comes with the last.
+4. Count the ones. A burst in which UNRES is high with any TM_STROBE must be
+   rejected and repeated.
+5. Step V by 0.25 mV and repeat from step 2. The 50% point lies between the
+   two steps where the fraction of ones crosses one half, and can be
+   interpolated between them.
+
+A conversion at zero input gives the transition to within an LSB, which
+bounds the search to a window of about 3 LSB (28 steps). A bisection then
+needs five bursts. A burst of N test frames takes 1.43 N us, 91 us at
+N = 64.
+
+9.2 Resolution
+--------------
+
+The step sets the resolution of a reading without interpolation, 0.25 mV
+(0.072 mV rms). The comparator noise is 0.5 to 0.8 of a step (Section 8), so
+the fraction of ones rises from 0 to 1 over two to three steps and the 50%
+point can be interpolated between them. With N decisions a step, the
+interpolated point scatters by about 1.25 sigma_n / sqrt(N), with sigma_n
+the noise estimate. This follows from the slope of a Gaussian transition at
+its 50% point and is a calculation, not a simulation. The table gives the
+scatter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Decisions a step
+     - tt, mV rms
+     - ss_cold, mV rms
+     - ff_hot, mV rms
+   * - 4
+     - 0.105
+     - 0.076
+     - 0.129
+   * - 16
+     - 0.053
+     - 0.038
+     - 0.065
+   * - 64
+     - 0.026
+     - 0.019
+     - 0.032
+
+From 16 decisions a step the noise scatter is below the step quantization.
+The testmode bench runs bursts of 4 decisions with a majority rule in a
+noiseless transient, so its agreement of 0 mV shows the quantization only.
+
+10. Plots
+=========
+
+Figure 1 shows the VTC delays at tt. The left panel gives the delay of each
+channel of a core whose losing channel is not cut, from the rising clock edge
+to its X node at VDD/2, and the clock edge to VALID of a deciding core. The
+right panel gives the time difference of the two channels near zero input.
+It crosses zero at -0.14 mV, while the deciding core changes its decision
+between -0.1 and 0 mV (the offset bench reads -0.068 mV). The open core
+times its X nodes at VDD/2 rather than at the detectors' trip points and
+leaves the latch out of the race, so its crossing is not the offset.
+
+.. figure:: vtc_curve.png
+
+   Figure 1. VTC delays against differential input at tt, extracted core
+   with the bias as schematic.
+   Made by ``make plots PLOTS="vtc dc"`` on 2026-12-25, which ran signoff
+   sim of vtc_curve at tt.
+
+Figure 2 shows the codes of the eight adc_dc levels at tt with the
+least-squares line, and the code error left after it.
+
+.. figure:: dc_transfer.png
+
+   Figure 2. DC transfer and code error at tt, extracted core with the other
+   blocks as schematics. From signoff sim of adc_dc at tt on 2026-12-25,
+   drawn by ``make plots PLOTS="vtc dc"``.
+
+The plot of the offset over the 30 mismatch samples at tt has not been made.
+An offset run at tt takes about 27 CPU minutes (52 s a sample), above the
+20 minutes allowed for a plot. It is drawn by ``make offset`` (30 samples
+from seed 7) followed by ``make plots PLOTS=offset``, or from the offset
+folder of a ``signoff run``.
+The spectrum of the model's sine record waits for the model bench, and is
+drawn by ``make plots PLOTS=model`` once the model has run.
+
+11. Figures not yet met or not yet run
+======================================
+
+The figures below are not met or not yet run. Those that a row of the
+specification or of the project judges also stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - State
+   * - SNDR of the model, model against transistors, INL and DNL
+     - Not run. The real-number model is not built yet.
+   * - Spectrum plot of the model
+     - Not made. It waits for the model.
+   * - Setup and hold slack of the controller, route violations, logic power
+     - Not run. The controller's flow is not built yet.
+   * - adc_dc at ff_hot with the controller clock delayed by the flow's
+       insertion delay plus 0.5 ns
+     - Not run. It waits for the flow.
+   * - Synchronous reset release (Section 2.4)
+     - Not built yet.
+   * - Thin-oxide stress of the switch at ff_hot
+     - Missed by 20 to 27 mV (2.000 V and 2.007 V against 1.98 V). The
+       select drivers and the sample inverter overshoot the rail at each
+       edge, and a pin tracked at 0 V dips 4 mV below ground through its
+       source.
+   * - Offset plot over 30 samples
+     - Not made (Section 10).
+   * - Power at ff_hot
+     - 22.86 uW, above the 20 uW that the specification sets at tt only.

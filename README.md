@@ -118,7 +118,8 @@ never joined.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen,
 KLayout, Python 3, the sky130A PDK under `$PDK_ROOT` and the `signoff`
-command, which is the project's sign-off. Only a last line of SIGNOFF PASS
+command, which is the project's sign-off. `make plots` also needs matplotlib
+(`python3 -m pip install matplotlib`). Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. The present verdict of the converter is
 SIGNOFF OPEN, with the open rows in signoff/pending.
 
@@ -135,6 +136,7 @@ The make targets are listed below.
 | testmode | test-mode 50% point against the 511-to-512 transition at tt |
 | layout, core | draws the core, then DRC, LVS, extraction and its decide row |
 | plot | renders doc/comparator_core_layout.png from the drawn core |
+| plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs |
 | crossings | block benches at the four range crossings, outside CI |
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI (about 75 CPU minutes) |
 
@@ -164,9 +166,10 @@ converter took 1773 s and the core's own configuration under a minute.
 ## 6. Not built yet
 
 The real-number model, the controller's OpenROAD flow with the delayed-clock
-run, the synchronous release of the reset (R18), two of the four planted
-faults and the datasheet are not built yet. Each stands in signoff/pending
-with its reason. Two own rows are measured misses and stand there too: the
+run, the synchronous release of the reset (R18) and two of the four planted
+faults are not built yet. Each stands in signoff/pending with its reason. The
+datasheet is written, and its Section 11 lists the figures that wait for the
+model and the flow. Two own rows are measured misses and stand there too: the
 drain-source and gate-channel stress of the switch's thin-oxide devices at
 ff_hot, where the limit equals the supply and a few devices see 20 to 30 mV
 more.
