@@ -9,7 +9,7 @@ CORNERS = tt ss_cold ff_hot
 SEED   ?= 7
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core plot typ corners offset testmode crossings idle logic check clean
+.PHONY: all layout core plot typ corners offset testmode model crossings idle logic check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -53,6 +53,11 @@ offset: layout
 
 testmode: build/sar_ctrl.vvp layout
 	$(SIM) testmode --corner tt
+
+# Block runs, converter model and transistor DC set at typical
+model: layout
+	$(SIM) model --corner tt
+	grep -E '^(sndr_db|agree_lsb|inl_lsb|dnl_lsb) = ' $(call RUNS,model)/tt/command.log
 
 # First conversion after 1 ms of idle, outside CI
 idle: build/sar_ctrl.vvp layout

@@ -83,6 +83,32 @@ def distortion(samples, cycles):
     return thd, worst
 
 
+def sndr(samples, cycles):
+    """Tone power over every other line from bin 1 to Nyquist, in dB.
+
+    A line below Nyquist stands for itself and its mirror, so it counts
+    twice against the Nyquist line of an even record.
+    """
+    count = len(samples)
+    if count < 8 or math.gcd(cycles, count) != 1 or not 0 < cycles < count / 2:
+        raise SpectrumError(f"{cycles} cycles in {count} samples is not coherent")
+
+    mean = sum(samples) / count
+    centred = [value - mean for value in samples]
+    tone = 2 * bin_power(centred, cycles)
+    rest = 0.0
+    for index in range(1, count // 2 + 1):
+        if index == cycles:
+            continue
+        weight = 1 if 2 * index == count else 2
+        rest += weight * bin_power(centred, index)
+    if tone <= 0:
+        raise SpectrumError("the record holds no tone")
+    if rest <= 0:
+        raise SpectrumError("the record holds nothing but the tone, so its SNDR is not finite")
+    return 10 * math.log10(tone / rest)
+
+
 def main(argv):
     if len(argv) < 3:
         print("spectrum: usage: spectrum.py SAMPLES CYCLES [LOG]", file=sys.stderr)

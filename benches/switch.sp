@@ -79,7 +79,7 @@ else
   echo "boost_ns = $&boost"
 end
 
-* resistance, vin to top, one point a step
+* resistance, vin to top, one point a step, listed for the model
 let ron_max = 0
 let ron_min = 1e30
 let failed  = 0
@@ -94,6 +94,7 @@ while step < 25
     let failed = failed + 1
   else
     let ron = (vtop - vpin) / 10e-6
+    echo "ron_point $&step $&vpin $&ron"
     if ron > ron_max
       let ron_max = ron
     end

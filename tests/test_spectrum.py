@@ -73,6 +73,37 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(result.stdout.split("\n")[0], "thd_dbc = -60.00")
 
 
+class SignalToNoise(unittest.TestCase):
+    def test_second_tone(self):
+        self.assertAlmostEqual(spectrum.sndr(tone([(2, 1e-3)]), CYCLES), 60.0, places=2)
+
+    def test_doubled_tone(self):
+        self.assertAlmostEqual(spectrum.sndr(tone([(2, 2e-3)]), CYCLES), 53.98, places=2)
+
+    def test_nyquist_line_counts_once(self):
+        # tone power 0.72 against 1.44e-6 at the Nyquist bin
+        samples = [value + 1.2e-3 * (-1) ** n for n, value in enumerate(tone())]
+        self.assertAlmostEqual(spectrum.sndr(samples, CYCLES), 56.99, places=2)
+
+    def test_ten_bit_quantizer(self):
+        # full-scale sine into 1024 codes, 6.02 N + 1.76 dB
+        count, cycles = 1024, 511
+        codes = [min(1023, math.floor(512 + 512 * math.sin(2 * math.pi * cycles * n / count + 0.3)))
+                 for n in range(count)]
+        self.assertAlmostEqual(spectrum.sndr(codes, cycles), 61.96, delta=0.5)
+
+    def test_offset_ignored(self):
+        self.assertAlmostEqual(spectrum.sndr(tone([(3, 1e-3)], offset=5.0), CYCLES), 60.0, places=2)
+
+    def test_incoherent_record_fails(self):
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.sndr(tone(cycles=100), 100)
+
+    def test_silent_record_fails(self):
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.sndr([0.25] * COUNT, CYCLES)
+
+
 class BadInput(unittest.TestCase):
     def test_garbled_line_fails(self):
         result = subprocess.run([sys.executable, SCRIPT, "3", "1",

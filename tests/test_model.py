@@ -1,0 +1,182 @@
+# ---------------------------------------------------------------------------
+# test_model.py  tests of the model bench's readers and fits
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import model  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+CDAC = os.path.join(HERE, "..", "cells", "cdac_half.spice")
+GROUPS = [128, 64, 32, 16, 8, 4, 2, 1]
+
+
+def cdac_text(*changes):
+    with open(CDAC, encoding="utf-8") as handle:
+        text = handle.read()
+    for old, new in changes:
+        if old not in text:
+            raise AssertionError(f"{old!r} is not in cdac_half.spice")
+        text = text.replace(old, new)
+    return text
+
+
+class Netlist(unittest.TestCase):
+    def test_drawn_groups(self):
+        lines, fixed, unit = model.cdac_units(cdac_text())
+        self.assertEqual(lines, GROUPS + GROUPS + [1])
+        self.assertEqual(fixed, 1)
+        self.assertEqual(unit, (3.0, 3.0))
+
+    def test_swapped_control_lines(self):
+        text = cdac_text(("xdh3  ctl_h3  bottom_h3", "xdh3  ctl_h2  bottom_h3"),
+                         ("xdh2  ctl_h2  bottom_h2", "xdh2  ctl_h3  bottom_h2"))
+        lines, _, _ = model.cdac_units(text)
+        self.assertEqual(lines[5:7], [2, 4])
+        self.assertEqual(lines[13:15], [4, 2])
+
+    def test_group_of_wrong_size(self):
+        lines, _, _ = model.cdac_units(cdac_text(("xl7   top  bottom_l7  cdac_unit64",
+                                                  "xl7   top  bottom_l7  cdac_unit32")))
+        self.assertEqual(lines[9], 32)
+        self.assertEqual(lines[1], 64)
+
+    def test_continuation_lines(self):
+        text = cdac_text(("xh8   top  bottom_h8  cdac_unit128", "xh8   top\n+ bottom_h8  cdac_unit128"))
+        self.assertEqual(model.cdac_units(text)[0][0], 128)
+
+    def test_undriven_bottom_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(cdac_text(("xdl5  ctl_l5  bottom_l5", "xdl5  ctl_l5  bottom_l9")))
+
+    def test_multiplier_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(cdac_text(("xl6   top  bottom_l6  cdac_unit32", "xl6   top  bottom_l6  cdac_unit32  m=2")))
+
+    def test_unequal_units_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(cdac_text(("xfix  top  vss        cdac_unit1",
+                                        "xfix  top  vss  sky130_fd_pr__cap_mim_m3_1  w=4  l=3")))
+
+    def test_missing_half_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(cdac_text((".subckt cdac_half", ".subckt cdac_whole")))
+
+
+class Logs(unittest.TestCase):
+    def test_figures(self):
+        found = model.figures("noise\ntd_ns = 19.76\nvn_mv = 0.1678\n", ["td_ns", "vn_mv"], "noise")
+        self.assertEqual(found, {"td_ns": 19.76, "vn_mv": 0.1678})
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.figures("td_ns = 19.76\n", ["td_ns", "vn_mv"], "noise")
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.figures("td_ns = 19.7.6\nvn_mv = 0.1\n", ["td_ns", "vn_mv"], "noise")
+
+    def test_repeated_figure_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.figures("vn_mv = 0.1\nvn_mv = 0.2\n", ["vn_mv"], "noise")
+
+    def test_rows(self):
+        text = "ron_point 1 0.05 120.5\nron_point 0 0.001 110\n"
+        self.assertEqual(model.rows(text, "ron_point", 2, "switch"), [[0.001, 110.0], [0.05, 120.5]])
+
+    def test_garbled_row_fails(self):
+        with open(os.path.join(CASES, "vtc_garbled.log"), encoding="utf-8") as handle:
+            text = handle.read()
+        with self.assertRaises(model.ModelError):
+            model.rows(text, "vtc_forced", 3, "vtc_forced")
+
+    def test_missing_row_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.rows("ron_point 0 0.0 110\nron_point 2 0.1 112\n", "ron_point", 3, "switch")
+
+    def test_error_line_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.check_log("vtc", "Circuit: vtc\nError: no such vector v(x0.detp)\n")
+
+    def test_exit_code_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.check_log("vtc", "Circuit: vtc\n", 1)
+
+    def test_model_output(self):
+        text = "level 1 -1.140000 15\nconversions 9\nunresolved 2\n"
+        self.assertEqual(model.model_output(text, 9, "dc"), ("level 1 -1.140000 15", 2))
+
+    def test_unparsed_model_line_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.model_output("conversions 9\nunresolved 0\nVCD info: dumpfile\n", 9, "dc")
+
+    def test_short_model_run_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.model_output("conversions 8\nunresolved 0\n", 9, "dc")
+
+
+class Fits(unittest.TestCase):
+    def test_vtc(self):
+        points = [(volts, 400e-9 * (volts + 0.1e-3)) for volts in (-1e-3, -0.3e-3, 0.0, 0.3e-3, 1e-3)]
+        gain, offset = model.vtc_fit(points)
+        self.assertAlmostEqual(gain * 1e9, 400.0, places=6)
+        self.assertAlmostEqual(offset * 1e3, -0.1, places=9)
+
+    def test_inverted_vtc_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.vtc_fit([(-1e-3, 4e-10), (1e-3, -4e-10)])
+
+    def test_regeneration(self):
+        # delay = 25 + 0.2 ln(0.4 / |lead|) in ns, leads of both signs
+        leads = [-0.4e-9, -0.1e-9, -0.01e-9, 0.02e-9, 0.2e-9]
+        points = [(lead, 1e-9 * (25 + 0.2 * math.log(0.4e-9 / abs(lead)))) for lead in leads]
+        fast, tau, knee = model.regeneration_fit(points)
+        self.assertAlmostEqual(fast, 25.0, places=9)
+        self.assertAlmostEqual(tau, 0.2, places=9)
+        self.assertAlmostEqual(knee, 0.4, places=9)
+
+    def test_regeneration_against_lead_fails(self):
+        points = [(lead, 25e-9 + lead * 10) for lead in (1e-11, 1e-10, 1e-9)]
+        with self.assertRaises(model.ModelError):
+            model.regeneration_fit(points)
+
+
+class Setup(unittest.TestCase):
+    def test_matching_constant(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "models_global.spice")
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write(".param\n+ sw_mm_cvpp = 9.000e-03\n+ sw_mm_cmim = 4.700e-03 ;  MIM\n")
+            header = f"* tt\n.include {path}\n.temp 27\n"
+            self.assertEqual(model.matching_constant(header), 4.7e-3)
+
+    def test_header_without_constant_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.matching_constant("* tt\n.temp 27\n")
+
+    def test_missing_setting_fails(self):
+        environ = {"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2"}
+        with self.assertRaises(model.ModelError):
+            model.corner_settings(environ)
+        environ["SIGNOFF_FCLK"] = "2.8e6"
+        self.assertEqual(model.corner_settings(environ)["fclk"], 2.8e6)
+
+    def test_bench_deck(self):
+        deck = model.assemble("benches/adc_dc.sp", {"header": "/run/header.spice", "netlist": "/run/cells.spice"})
+        lines = deck.splitlines()
+        self.assertTrue(lines[0].startswith("adc_dc"))
+        self.assertEqual(lines[1:3], [".include /run/header.spice", ".include /run/cells.spice"])
+        self.assertNotIn("$ROOT", deck)
+        self.assertIn('sim_args=["./sar_ctrl.vvp"]', deck)
+        self.assertIn(".subckt thole_sar", deck)
+
+
+if __name__ == "__main__":
+    unittest.main()
