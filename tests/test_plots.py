@@ -111,7 +111,7 @@ class BadInput(unittest.TestCase):
 
     def test_garbled_codes_fail(self):
         with self.assertRaises(plots.PlotError):
-            plots.parse_codes(read_case("model_codes_garbled.txt"))
+            plots.parse_codes(read_case("plot_codes_garbled.txt"))
 
     def test_code_out_of_range_fails(self):
         text = "\n".join(str(code) for code in sine_codes(100)) + "\n1024\n"
