@@ -20,9 +20,10 @@ build/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-build/sar_ctrl_tb.vvp: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv
+# Controller bench around the model's switches, CDAC and comparator
+build/sar_ctrl_tb.vvp: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv model/top_plate.sv model/vtc_comparator.sv tb/model_params.svh
 	mkdir -p build
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I tb -o $@ $(filter %.sv,$^)
 
 # Comparator core layout, drawn afresh on every call
 layout:

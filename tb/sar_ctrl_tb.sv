@@ -12,7 +12,6 @@ module sar_ctrl_tb;
 
     localparam real PERIOD        = 1.0e3 / 2.8;
     localparam real HALF          = PERIOD / 2.0;
-    localparam real DECIDE_DELAY  = 20.0;
     localparam real RELEASE_DELAY = 0.1;
     localparam real INSERTION     = 1.0;
     localparam real SETTLE        = 0.01;
@@ -94,12 +93,20 @@ module sar_ctrl_tb;
                  && (ctln_h == 8'hff) && (ctln_l == 8'h00) && ctln_0;
 
     // -----------------------------------------------------------------------
-    // Comparator model
+    // Converter model around the controller
     // -----------------------------------------------------------------------
-    // Inputs and DAC state are in LSB. The drawn core holds its decision
-    // through the low phase and clears it just after the next rising edge.
-    // With hold_latch low the outputs drop 0.1 ns after the falling edge,
-    // which together with clock_skew reproduces the capture race.
+    // The sampling switches, CDAC halves and comparator are those of the
+    // real-number model, with the nominal parameters of model_params.svh.
+    // Inputs are given in LSB of the converted range and placed on the pins
+    // about the 0.6 V common mode. The drawn core holds its decision through
+    // the low phase, and with hold_latch low the outputs drop 0.1 ns after
+    // the falling edge, which together with clock_skew reproduces the
+    // capture race.
+
+    `include "model_params.svh"
+
+    localparam real COMMON = 0.6;
+    localparam real LSB    = VREF * UNIT_FARAD / (512.0 * UNIT_FARAD + PARASITIC_FARAD);
 
     real x_signal;
     real x_test [0:63];
@@ -107,10 +114,66 @@ module sar_ctrl_tb;
     bit  hold_latch;
     bit  valid_stuck_low;
     bit  outputs_stuck_high;
-    bit  higher;
+    bit  dropped;
+
+    real  vinp, vinn, vtestp, vtestn;
+    real  topp, topn;
+    logic model_outp, model_outn, model_valid;
 
     wire clk_cmp = clk_ref & cmp_en;
 
+    always @(x_signal) begin
+        vinp = COMMON + x_signal * LSB / 2.0;
+        vinn = COMMON - x_signal * LSB / 2.0;
+    end
+
+    always @(test_index or x_test[test_index]) begin
+        vtestp = COMMON + x_test[test_index] * LSB / 2.0;
+        vtestn = COMMON - x_test[test_index] * LSB / 2.0;
+    end
+
+    top_plate #(.SEED(SEED_P)) side_p (
+        .sample   (sample),
+        .sel_in   (sel_in),
+        .sel_test (sel_test),
+        .vin      (vinp),
+        .vtest    (vtestp),
+        .ctl_h    (ctlp_h),
+        .ctl_l    (ctlp_l),
+        .ctl_0    (ctlp_0),
+        .top      (topp)
+    );
+
+    top_plate #(.SEED(SEED_N)) side_n (
+        .sample   (sample),
+        .sel_in   (sel_in),
+        .sel_test (sel_test),
+        .vin      (vinn),
+        .vtest    (vtestn),
+        .ctl_h    (ctln_h),
+        .ctl_l    (ctln_l),
+        .ctl_0    (ctln_0),
+        .top      (topn)
+    );
+
+    vtc_comparator #(
+        .GAIN   (VTC_GAIN),
+        .OFFSET (VTC_OFFSET),
+        .NOISE  (VTC_NOISE),
+        .FAST   (VALID_FAST),
+        .TAU    (REGEN_TAU),
+        .KNEE   (REGEN_KNEE),
+        .SEED   (SEED_COMPARATOR)
+    ) comparator (
+        .clk    (clk_cmp),
+        .inp    (topp),
+        .inn    (topn),
+        .outp   (model_outp),
+        .outn   (model_outn),
+        .valid  (model_valid)
+    );
+
+    // CDAC state of one side in LSB, for the excursion check
     function automatic int side_offset(logic [8:1] high, logic [8:1] low, logic lsb);
         int offset = 0;
         for (int g = 1; g <= 8; g++)
@@ -118,30 +181,20 @@ module sar_ctrl_tb;
         return offset - int'(!lsb);
     endfunction
 
-    function automatic real differential();
-        real x = sel_test ? x_test[test_index] : x_signal;
-        return x + side_offset(ctlp_h, ctlp_l, ctlp_0)
-                 - side_offset(ctln_h, ctln_l, ctln_0);
-    endfunction
-
-    always @(posedge clk_cmp) begin
-        #(RELEASE_DELAY);
-        {cmp_outp, cmp_outn, cmp_valid} = 3'b000;
-        #(DECIDE_DELAY - RELEASE_DELAY);
-        if (clk_cmp) begin
-            higher    = differential() > 0.0;
-            cmp_outp  =  higher || outputs_stuck_high;
-            cmp_outn  = !higher || outputs_stuck_high;
-            cmp_valid = !valid_stuck_low;
-        end
-    end
+    always @(posedge clk_cmp) dropped = 1'b0;
 
     always @(negedge clk_cmp) begin
         if (sel_test) test_index++;
         if (!hold_latch) begin
             #(RELEASE_DELAY);
-            {cmp_outp, cmp_outn, cmp_valid} = 3'b000;
+            dropped = 1'b1;
         end
+    end
+
+    always @* begin
+        cmp_outp  = !dropped && (model_outp || (outputs_stuck_high && model_valid));
+        cmp_outn  = !dropped && (model_outn || (outputs_stuck_high && model_valid));
+        cmp_valid = !dropped && model_valid && !valid_stuck_low;
     end
 
     // -----------------------------------------------------------------------
@@ -268,6 +321,14 @@ module sar_ctrl_tb;
         return int'($floor(x)) + 512;
     endfunction
 
+    // The comparator's noise and offset may move a code by one where the
+    // input lies within four noise sigmas of a transition.
+    localparam real MARGIN = (4.0 * VTC_NOISE + (VTC_OFFSET < 0.0 ? -VTC_OFFSET : VTC_OFFSET)) / LSB;
+
+    function automatic bit code_fits(input real x, input int code);
+        return code >= expected_code(x - MARGIN) && code <= expected_code(x + MARGIN);
+    endfunction
+
     // SOC is driven at the falling edge and taken at the next rising edge
     task automatic request(input bit test_mode, input int count);
         @(negedge clk_ref);
@@ -318,7 +379,8 @@ module sar_ctrl_tb;
             if (n == 13)
                 check(midscale, $sformatf("%s: CDAC not at midscale in clock 13", name));
         end
-        check(d == code,   $sformatf("%s: code %0d, expected %0d (x = %.2f)", name, d, code, x));
+        check(dead ? (d == code) : code_fits(x, d),
+              $sformatf("%s: code %0d, expected %0d (x = %.2f)", name, d, code, x));
         check(unres == dead, $sformatf("%s: unres %0b, expected %0b", name, unres, dead));
         check(compare_count - compares == 10, $sformatf("%s: %0d comparator clocks", name, compare_count - compares));
         if (dead)
@@ -428,7 +490,7 @@ module sar_ctrl_tb;
         test_index         = 0;
         seed               = 11;
         {soc, test, tcount}             = '0;
-        {cmp_outp, cmp_outn, cmp_valid} = 3'b000;
+        dropped            = 1'b0;
         foreach (x_test[i]) x_test[i] = 0.0;
 
         // TCOUNT outside 4 to 64
