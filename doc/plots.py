@@ -23,6 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import codefit   # noqa: E402
+import linearity  # noqa: E402
 import spectrum  # noqa: E402
 
 CONFIG         = os.path.join(ROOT, "signoff", "thole_sar.toml")
@@ -38,7 +39,6 @@ SIZE_INCH      = (6.4, 4.0)
 DPI            = 100
 
 POINT_LINE = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-CODE_LINE  = re.compile(r"^(?:[A-Za-z_]\w*\s+)?(?:(\d+)\s+)?(\d+)$")
 SUBCKT     = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 BLOCK_NOTE = re.compile(r"^\*\s+(\w+)(,[^\n]*)?$", re.MULTILINE)
 OWN_SKIP   = ("sky130_fd_sc_",)
@@ -107,24 +107,14 @@ def parse_points(text):
 
 
 def parse_codes(text):
-    """Codes of the model's sine record, one a line, optionally after an index."""
-    codes = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = CODE_LINE.match(line)
-        if not match:
-            raise PlotError(f"unparsed code line {number}: {line!r}")
-        if match.group(1) is not None and int(match.group(1)) != len(codes):
-            raise PlotError(f"code line {number} has index {match.group(1)}, {len(codes)} expected")
-        code = int(match.group(2))
-        if code > FULL_CODE:
-            raise PlotError(f"code line {number} is out of range: {line!r}")
-        codes.append(code)
-    if len(codes) < MIN_CODES:
-        raise PlotError(f"{len(codes)} codes found, at least {MIN_CODES} expected")
-    return codes
+    """Codes of the model's sine record, INDEX CODE lines as linearity reads them."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if len(lines) < MIN_CODES:
+        raise PlotError(f"{len(lines)} codes found, at least {MIN_CODES} expected")
+    try:
+        return linearity.parse_codes("\n".join(lines), len(lines))
+    except linearity.LinearityError as problem:
+        raise PlotError(f"sine codes: {problem}") from None
 
 
 def spectrum_dbfs(codes):

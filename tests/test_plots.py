@@ -63,9 +63,10 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(full - half, 6.0, delta=0.05)
         self.assertAlmostEqual(full, -0.02, delta=0.05)
 
-    def test_codes_without_index(self):
+    def test_codes_without_index_fail(self):
         text = "\n".join(str(code) for code in sine_codes(100))
-        self.assertEqual(plots.parse_codes(text), sine_codes(100))
+        with self.assertRaises(plots.PlotError):
+            plots.parse_codes(text)
 
     def test_offset_samples_in_seed_order(self):
         folder = os.path.join(CASES, "offset_run", "spec", "offset")
@@ -114,7 +115,7 @@ class BadInput(unittest.TestCase):
             plots.parse_codes(read_case("plot_codes_garbled.txt"))
 
     def test_code_out_of_range_fails(self):
-        text = "\n".join(str(code) for code in sine_codes(100)) + "\n1024\n"
+        text = "\n".join(f"{n} {code}" for n, code in enumerate(sine_codes(100))) + "\n100 1024\n"
         with self.assertRaises(plots.PlotError):
             plots.parse_codes(text)
 
