@@ -264,6 +264,31 @@ gate through two drivers of its own, the nfet gate trailed the port, and the
 tail of its conduction fell outside the window. The window is now taken from
 the TG's own gates.
 
+3.11 First decision from rest is slow
+-------------------------------------
+
+The first comparator decision after the operating point takes 30.4 ns to
+VALID at tt against 25.8 ns in steady clocking, because the channels'
+internal nodes start at their rest levels and one reset phase does not
+restore them (vtc_curve, tt, extracted core, signoff sim of 2026-12-25). The
+curve bench prints that first decision apart, and the model bench measures
+the second evaluation of each core, as the offset bench does.
+
+3.12 Zero crossing of the open core
+-----------------------------------
+
+The channel time difference of a core with both stop nodes held crosses zero
+at -0.14 mV, while the deciding core flips between -0.1 and 0 mV, because the
+open core is timed at VDD/2 and not at the detectors' trip points. The curve's
+crossing is therefore not used as the offset.
+
+3.13 Folders emptied by each run
+--------------------------------
+
+Each signoff sim empties its output folder, so a loop of one run a corner
+leaves only the last corner's logs. A three-corner plot takes its logs from
+one run with all corners or from a signoff run folder.
+
 4. Layout
 =========
 
@@ -332,3 +357,52 @@ The CDAC control flops that reset to 1 on the falling edge have no matching
 cell, so synthesis builds each from a set flop behind a clock inverter. Those
 inverters give the largest insertion delay, so clock_insertion_ns is the
 largest over both clock edges and not over the active edge alone.
+
+6. Model
+========
+
+6.1 Core characterisation too slow
+----------------------------------
+
+Twenty-six extracted cores at a 0.1 ns step took 5.3 CPU minutes in the model
+bench. It now runs five cores with forced stops and six free cores with gear
+integration at 0.25 ns in about 25 s, and the channel lead stays within 1 ps
+of the slower run (model, tt, signoff sim of 2026-12-25).
+
+6.2 Free-core inputs too close to a tie
+---------------------------------------
+
+With fixed inputs of 0.1 mV, one free core ran about 3 ps from a tie, inside
+the latch's own offset, and its decision had no known sign. The free cores
+now sit at the VTC offset plus and minus 0.1, 0.3 and 1 mV, and a decision
+against its VTC fails the bench.
+
+6.3 A swap of halves cannot be seen
+-----------------------------------
+
+The H and L halves of a group are equal, so swapping their control lines gives
+the same steps and moves no figure. The planted CDAC fault is therefore a
+wrong unit count in one half, which the model reads from the netlist.
+
+6.4 Icarus limits
+-----------------
+
+Icarus has no unpacked array parameters and no inout function arguments, so
+the generated tables are case functions. Its $finish(1) still exits with 0,
+so the model's testbench stops with $fatal on a failure.
+
+6.5 Slow CDAC loop
+------------------
+
+A top plate recomputed through a function call on every bottom-plate change
+cost 0.7 ms a frame in Icarus. Step voltages computed once a line halved it.
+
+6.6 Noise of the model comparator in the controller bench
+---------------------------------------------------------
+
+With the model's comparator in the controller bench, the conversion at -0.9
+LSB read 510 against 511, because the input sits 0.23 mV from a transition
+and the comparator noise is 0.17 mV. The bench now accepts either code where
+the input lies within four noise sigmas and the offset of a transition, and
+an exact code elsewhere.
+

@@ -128,18 +128,25 @@ SIGNOFF OPEN, with the open rows in signoff/pending.
 
 The make targets are listed below.
 
-| Target | What it does |
-|---|---|
-| all | builds the controller for d_cosim and draws the core into build/layout |
-| typ, corners | adc_dc at tt, or at every corner, and the codes of the eight levels |
-| offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt |
-| testmode | test-mode 50% point against the 511-to-512 transition at tt |
-| layout, core | draws the core, then DRC, LVS, extraction and its decide row |
-| plot | renders doc/comparator_core_layout.png from the drawn core |
-| plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs |
-| crossings | block benches at the four range crossings, outside CI |
-| idle | first conversion after 1 ms of idle at ff_hot, outside CI (about 75 CPU minutes) |
-| flow | the controller through ORFS on sky130hd from scratch in build/flow, and its five figures |
+| Target | What it prints | CPU minutes |
+|---|---|---|
+| all | nothing; builds the controller for d_cosim and draws the core into build/layout | under 0.5 |
+| typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
+| corners | the same at tt, ss_cold and ff_hot | 27 |
+| offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 33 |
+| core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | about 1 |
+| testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 21 |
+| model | the model bench at tt: sndr_db, agree_lsb, inl_lsb and dnl_lsb, with the block figures behind them | 6 |
+| flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 2.5 |
+| layout, plot | draws the core, renders doc/comparator_core_layout.png | under 0.5 |
+| plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs; needs matplotlib | 2 and the runs it reads |
+| crossings | block benches at the four range crossings, outside CI | not timed |
+| idle | first conversion after 1 ms of idle at ff_hot, outside CI | 75 |
+| logic, check | the controller bench around the model in Icarus; check adds the unit tests | under 0.5 |
+
+The CPU minutes of typ, model and flow are from their signoff sim runs of
+2026-12-25, idle from its run of that day, and the others from the run
+times of the CI run of 2026-12-25 (Section 5), one ngspice thread a run.
 
 The controller's flow (flow/config.mk and flow/constraint.sdc) takes its
 Liberty at two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V.
