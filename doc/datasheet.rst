@@ -207,9 +207,12 @@ CLK. The table gives the edges.
      - Set at an SOC taken with TEST high and TCOUNT outside 4 to 64, which
        starts no burst. It is cleared at the next SOC that is taken.
 
-The setup and hold times of SOC, TEST and TCOUNT and the output delays are
-those of the controller's flops in the flow, which has not been run yet
-(Section 11).
+The controller's flow constrains SOC, TEST, TCOUNT and RST_N to arrive at
+most 71.4 ns (20% of the period) after a rising edge of CLK, and every output
+to be taken at most 71.4 ns before the next rising edge, with a 5% derate at
+its slow and fast corners (Section 4.6). The comparator outputs reach the
+controller from the hold latch within the high phase and are captured at the
+falling edge.
 
 2.4 Reset
 ---------
@@ -219,11 +222,11 @@ both select TGs are open, the CDAC is at midscale and every output is low.
 The switch also holds in idle, which keeps its boost capacitor charged for the
 first frame.
 
-The synchronous release of RST_N is not built yet (Section 11). Once built,
-the release passes through a two-flop synchroniser on the rising edge of CLK,
-so the controller leaves reset on the second rising edge after RST_N rises.
-Until then the controller leaves reset asynchronously, and RST_N must be
-released while SOC is low.
+RST_N is released through a two-flop synchroniser on the rising edge of
+CLK, so the controller leaves reset on the second rising edge after RST_N
+rises and takes its first SOC at the third. A release near an edge therefore
+reaches every flop of the controller on the same edge, even with SOC and TEST
+high.
 
 2.5 Change of mode
 ------------------
@@ -659,6 +662,70 @@ corner.
      - 65.0, 65.2
      - uA
      - converter
+
+4.6 Controller
+--------------
+
+The controller is timed by its ORFS flow on sky130hd, at ss -40 C 1.60 V and
+ff -40 C 1.95 V with a 5% derate, each corner alone on the routed design and
+its parasitics. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 18 12 12
+
+   * - Figure
+     - Bench
+     - Limit
+     - Value
+     - Unit
+   * - Setup slack, worse of the two corners
+     - flow
+     - at least 0
+     - 4.96
+     - ns
+   * - Hold slack, worse of the two corners
+     - flow
+     - at least 0
+     - 0.12
+     - ns
+   * - Detailed-route violations
+     - flow
+     - 0
+     - 0
+     -
+   * - Logic power, ff corner, 0.1 toggles a clock on every input
+     - flow
+     - reported
+     - 29.9
+     - uW
+   * - Clock insertion delay, ss corner
+     - flow
+     - at most 1.1
+     - 1.02
+     - ns
+   * - Code error, controller clock 1.6 ns behind CLK, ff_hot
+     - adc_dc
+     - 3
+     - 0.52
+     - LSB
+   * - Unresolved decisions, controller clock 1.6 ns behind CLK, ff_hot
+     - adc_dc
+     - 0
+     - 0
+     -
+   * - Controller bench failures and unknown outputs
+     - logic
+     - 0
+     - 0, 0
+     -
+
+The clock of the controller reaches its flops through the tree, while the
+comparator takes CLK ahead of it, so the delayed-clock run lags the
+controller's clock in the converter by the insertion delay plus 0.5 ns. The
+controller bench runs conversions and bursts in Icarus with the model's
+switches, CDAC and comparator at nominal tt parameters, and checks every code
+against the model's input.
 
 5. Input range and gain error
 =============================
