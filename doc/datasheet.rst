@@ -299,7 +299,7 @@ sets. VREF and the clock come from the testbench at each corner.
 -------------------------
 
 Unless a table says otherwise, the figures come from the CI run of
-2026-12-25 (``.ci/run`` on a clean clone of main). The netlist column names
+2026-12-25 on commit 6c322c1 (``.ci/run`` on a clean clone of main). The netlist column names
 what was simulated:
 
 - core: the extracted comparator core with the bias schematic,
@@ -385,34 +385,54 @@ The converter figures are listed below.
      - 0
      - LSB
      - converter
-   * - SNDR, near-Nyquist sine
+   * - SNDR, near-Nyquist sine (99.8 kHz, full scale minus 1 dB)
      - model
      - 56 (stretch 59)
-     - not run
-     - not run
-     - not run
+     - 60.83
+     - 60.93
+     - 60.60
      - dB
      - model
    * - Model against transistors, DC code set
      - model
      - 1
-     - not run
-     - not run
-     - not run
+     - 1
+     - 1
+     - 1
      - LSB
      - model
-   * - INL and DNL
+   * - DNL, ramp histogram of 32 hits a code
+     - model
+     - 0.5 at tt
+     - 0.19
+     - 0.16
+     - 0.19
+     - LSB
+     - model
+   * - INL, ramp histogram of 32 hits a code
      - model
      -
-     - not run
-     - not run
-     - not run
+     - 0.16
+     - 0.14
+     - 0.16
      - LSB
      - model
 
 The idle figure is from its run of 2026-12-25 at ff_hot outside CI, on the
 switch before its sampling devices were folded. Tracking distortion is judged
 at ss_cold only, where the sampling path has its highest resistance.
+
+The model figures come from the model bench of the same CI run. At each
+corner it simulates the extracted core (VTC gain, offset and regeneration),
+the sampling path (resistance against input voltage), the top plate with the
+core as its load (C_T and Cp) and the comparator noise (.noise), writes
+these into the model, and runs the model's sine, ramp and DC records in
+Icarus with the controller RTL in the loop. The noise of the model is the
+.noise estimate of Section 8, drawn from a fixed seed. The DNL and INL of the
+ramp are dominated by that noise, and read 0.09 LSB of DNL with the noise
+set to zero (model bench, tt, signoff sim of 2026-12-25). The agreement is
+the largest code difference from the transistor DC set that the model bench
+runs itself at the same corner.
 
 4.3 Comparator
 --------------
@@ -864,10 +884,10 @@ flow.
      - 7.15
      - 22.86
      - uW
-   * - VDDD, controller
+   * - VDDD, controller, flow's ff corner (1.95 V, -40 C), 0.1 toggles a clock
      - flow
-     -
-     - not run
+     - reported
+     - 29.9
      -
      -
      - uW
@@ -875,7 +895,9 @@ flow.
 The specification sets power at tt only. At ff_hot the converter draws
 22.86 uW, of which about 9.4 uW is leakage of the select gate drivers of the
 two switches (thole-sar design notes, Section 1.8). At tt a conversion costs
-41 pJ from VDDA and VREF.
+41 pJ from VDDA and VREF. The controller's figure is OpenSTA's estimate on
+the routed design with a default activity, not a simulation, and is printed
+in the tt column because the flow has its own corners.
 
 8. Comparator noise
 ===================
@@ -977,28 +999,45 @@ leaves the latch out of the race, so its crossing is not the offset.
    Made by ``make plots PLOTS="vtc dc"`` on 2026-12-25, which ran signoff
    sim of vtc_curve at tt.
 
-Figure 2 shows the codes of the eight adc_dc levels at tt with the
-least-squares line, and the code error left after it.
+Figure 2 shows the codes of the eight adc_dc levels at the three corners
+with their least-squares lines, and the code error left after each.
 
 .. figure:: dc_transfer.png
 
-   Figure 2. DC transfer and code error at tt, extracted core with the other
-   blocks as schematics. From signoff sim of adc_dc at tt on 2026-12-25,
-   drawn by ``make plots PLOTS="vtc dc"``.
+   Figure 2. DC transfer and code error at tt, ss_cold and ff_hot, extracted
+   core with the other blocks as schematics. From the adc_dc runs of the CI
+   run of 2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py
+   --plot dc`` on its build folder.
 
-The plot of the offset over the 30 mismatch samples at tt has not been made.
-An offset run at tt takes about 27 CPU minutes (52 s a sample), above the
-20 minutes allowed for a plot. It is drawn by ``make offset`` (30 samples
-from seed 7) followed by ``make plots PLOTS=offset``, or from the offset
-folder of a ``signoff run``.
-The spectrum of the model's sine record waits for the model bench, and is
-drawn by ``make plots PLOTS=model`` once the model has run.
+Figure 3 shows the offset of each of the 30 mismatch samples at tt, with
+their mean and sigma and the offset of the core with no mismatch.
 
-11. Figures not yet met or not yet run
-======================================
+.. figure:: offset_samples.png
 
-The figures below are not met or not yet run. Those that a row of the
-specification or of the project judges also stand in signoff/pending.
+   Figure 3. Comparator offset over 30 fixed-seed mismatch samples at tt,
+   extracted core with the bias as schematic. From the offset runs of the CI
+   run of 2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py
+   --plot offset`` on its build folder.
+
+Figure 4 shows the spectrum of the model's 1024-point sine record at tt. The
+harmonics sit under the noise floor, which is set by quantization and the
+comparator noise estimate.
+
+.. figure:: model_spectrum.png
+
+   Figure 4. Output spectrum of the real-number model at tt, 99.8 kHz at full
+   scale minus 1 dB, SNDR 60.8 dB. From the model bench of the CI run of
+   2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py --plot
+   model`` on its build folder.
+
+The layout of the comparator
+core is shown in doc/comparator_core_layout.png, rendered by ``make plot``.
+
+11. Figures not met
+===================
+
+The figures below are not met. Those that a row of the specification or of
+the project judges also stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -1006,23 +1045,10 @@ specification or of the project judges also stand in signoff/pending.
 
    * - Figure
      - State
-   * - SNDR of the model, model against transistors, INL and DNL
-     - Not run. The real-number model is not built yet.
-   * - Spectrum plot of the model
-     - Not made. It waits for the model.
-   * - Setup and hold slack of the controller, route violations, logic power
-     - Not run. The controller's flow is not built yet.
-   * - adc_dc at ff_hot with the controller clock delayed by the flow's
-       insertion delay plus 0.5 ns
-     - Not run. It waits for the flow.
-   * - Synchronous reset release (Section 2.4)
-     - Not built yet.
    * - Thin-oxide stress of the switch at ff_hot
      - Missed by 20 to 27 mV (2.000 V and 2.007 V against 1.98 V). The
        select drivers and the sample inverter overshoot the rail at each
        edge, and a pin tracked at 0 V dips 4 mV below ground through its
        source.
-   * - Offset plot over 30 samples
-     - Not made (Section 10).
    * - Power at ff_hot
      - 22.86 uW, above the 20 uW that the specification sets at tt only.

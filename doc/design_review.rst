@@ -203,7 +203,9 @@ runs named in Section 4.
 
 The findings have benches of their own, which run in CI at every corner
 unless the table says otherwise. The figures below are from the CI run
-(``.ci/run`` on a clean clone of main) on 2026-12-25. The comparator core is
+(``.ci/run`` on a clean clone of main) of 2026-12-25 on commit 6c322c1, which
+repeats every figure of the CI run before it on the same day and adds the
+rows of R18 and of the controller's clock. The comparator core is
 the extracted layout in every bench, and the other blocks are schematics.
 
 .. list-table::
@@ -337,6 +339,30 @@ the extracted layout in every bench, and the other blocks are schematics.
      - 21.9
      - 13.6
      - 28.7
+   * - R18
+     - Controller bench failures, reset released at an edge among them (logic)
+     - 0
+     - 0
+     -
+     -
+   * - own
+     - Code error, controller clock 1.6 ns behind CLK, LSB (adc_dc)
+     - at most 3 at ff_hot
+     -
+     -
+     - 0.52
+   * - own
+     - Unresolved decisions, controller clock 1.6 ns behind CLK (adc_dc)
+     - 0 at ff_hot
+     -
+     -
+     - 0
+   * - own
+     - Clock insertion delay of the controller, ns (flow, its ss corner)
+     - at most 1.1
+     - 1.02
+     -
+     -
 
 The noise figure integrates the input-referred density of the two discharge
 channels from 100 Hz to 1/(2 t_d), with t_d the zero-input discharge time

@@ -42,7 +42,7 @@ POINT_LINE = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SUBCKT     = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 BLOCK_NOTE = re.compile(r"^\*\s+(\w+)(,[^\n]*)?$", re.MULTILINE)
 OWN_SKIP   = ("sky130_fd_sc_",)
-NOT_CODES  = (".log", ".cmd", ".sp", ".spice", ".sv", ".svh", ".vvp", ".raw", ".json", ".csv")
+SINE_CODES = "sine_codes.txt"
 
 
 class PlotError(Exception):
@@ -214,11 +214,10 @@ def model_bench_listed(config):
 
 
 def codes_file(folder):
-    found = [path for path in sorted(glob.glob(os.path.join(folder, "*code*")))
-             if os.path.isfile(path) and not path.endswith(NOT_CODES)]
-    if len(found) != 1:
-        raise PlotError(f"{folder} holds {len(found)} code files, one expected")
-    return found[0]
+    path = os.path.join(folder, SINE_CODES)
+    if not os.path.isfile(path):
+        raise PlotError(f"{folder} holds no {SINE_CODES}")
+    return path
 
 
 # ===========================================================================

@@ -54,10 +54,11 @@ measures 2628 um2 and is shown in doc/comparator_core_layout.png.
 ## 2. Results
 
 The table below gives every figure from the CI run (`.ci/run` on a clean
-clone of main) on 2026-12-25. The comparator core is the extracted
-layout in every bench, and the switch, CDAC and bias are schematics with
-junction areas and estimated wire loads. The real-number model is not built
-yet. Offset sigma is taken over 30 fixed-seed mismatch samples a corner.
+clone of main) of 2026-12-25 on commit 6c322c1. The comparator core is the
+extracted layout in every bench, and the switch, CDAC and bias are schematics
+with junction areas and estimated wire loads. The model rows come from the
+real-number model with this corner's parameters. Offset sigma is taken over
+30 fixed-seed mismatch samples a corner.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -73,6 +74,22 @@ yet. Offset sigma is taken over 30 fixed-seed mismatch samples a corner.
 | Comparator input-referred noise (estimate from .noise) | noise | at most 0.3 | 0.168 | 0.121 | 0.206 | mV |
 | Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 4 / 1019 | 6 / 1017 | 2 / 1021 | |
 | Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.2 | | dBc |
+| Code error, controller clock 1.6 ns behind CLK | adc_dc | at most 3 at ff_hot | | | 0.52 | LSB |
+| SNDR, 99.8 kHz sine at full scale minus 1 dB (model) | model | at least 56 (stretch 59) | 60.83 | 60.93 | 60.60 | dB |
+| Model against transistors, DC code set | model | at most 1 | 1 | 1 | 1 | LSB |
+| DNL / INL of the model, ramp histogram | model | DNL at most 0.5 at tt | 0.19 / 0.16 | 0.16 / 0.14 | 0.19 / 0.16 | LSB |
+
+The controller's own figures from the same run are below. The flow's figures
+are the worse of its slow and fast corners, with a 5% derate.
+
+| Figure | Bench | Limit | Value | Unit |
+|---|---|---|---|---|
+| Controller bench failures, unknown outputs | logic | 0 | 0, 0 | |
+| Setup slack | flow | at least 0 | 4.96 | ns |
+| Hold slack | flow | at least 0 | 0.12 | ns |
+| Detailed-route violations | flow | 0 | 0 | |
+| Logic power, ff corner, default activity | flow | reported | 29.9 | uW |
+| Clock insertion delay, ss corner | flow | at most 1.1 | 1.02 | ns |
 
 The power at ss_cold and ff_hot is printed by the same run but judged only at
 tt. At ff_hot about 9.4 uW of it is leakage of the select gate drivers of the
@@ -189,15 +206,14 @@ converter took 1773 s and the core's own configuration under a minute.
 | stress, hold_idle, decide, noise, vtc_op, switch, cdac_step | 3 each | 2.3 together |
 | logic (Icarus) | 1 | under 0.1 |
 
-## 6. Not built yet
+## 6. Open items
 
-The real-number model and two of the four planted faults are not built yet.
-Each stands in signoff/pending with its reason. The datasheet is written,
-and its last section lists the figures that wait for the model. Two own rows
-are measured misses and stand there too: the
-drain-source and gate-channel stress of the switch's thin-oxide devices at
-ff_hot, where the limit equals the supply and a few devices see 20 to 30 mV
-more.
+Every part of the specification is built. Two own rows are measured misses
+and stand in signoff/pending: the drain-source and gate-channel stress of
+the switch's thin-oxide devices at ff_hot, where the limit equals the supply
+and a few devices see 20 to 27 mV more. Three attempts at each are recorded
+in doc/design_notes.rst (Sections 1.6 to 1.9). The model agrees with the
+transistors to exactly 1 LSB, the limit, at every corner.
 
 The first conversion after 1 ms of idle is run by `make idle` outside CI. In
 its run of 2026-12-25 at ff_hot it read the same code as the conversion after
