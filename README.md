@@ -188,23 +188,31 @@ CI runs `.ci/run`, which builds from source, runs `make check`, runs
 
 ## 5. Run time
 
-The table gives the time of each bench in the CI run on 2026-12-25, summed
-over its runs at the three corners, from the start and end times of each
-run's files. Every run is one ngspice thread, and the machine ran about nine
-at once on 8 cores, so the figures are close to CPU minutes. The whole CI run
-took 29.7 minutes of wall time on 8 cores, of which the spec check of the
-converter took 1773 s and the core's own configuration under a minute.
+The table gives the time of each bench in the CI run of 2026-12-25 on commit
+7a56d09, summed over its runs, from the first and last file of each run's
+folder. That run repeats every figure of the run on commit 6c322c1 that the
+tables above quote, and judges the planted CDAC fault on the model's DNL row
+at tt. Every ngspice run is one thread, and signoff ran about eight at once on
+8 cores, so the figures are close to CPU minutes. The whole CI run took
+40.3 minutes of wall time, of which the spec check of the converter took
+1949 s, its planted faults 451 s and the core's own configuration under a
+minute. That is above the 30 minutes that CI aims at. The model bench adds
+about 24 CPU minutes, most of it the transistor DC set that it runs itself,
+and signoff runs the planted faults after the spec check.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| offset | 93 (nominal and 30 samples a corner) | 99.0 |
-| testmode | 6 (2 samples a corner) | 62.5 |
-| adc_dc | 3 | 26.8 |
-| fullscale | 3 | 8.5 |
-| powerup | 3 | 9.4 |
-| tracking | 1 (ss_cold) | 4.8 |
-| stress, hold_idle, decide, noise, vtc_op, switch, cdac_step | 3 each | 2.3 together |
-| logic (Icarus) | 1 | under 0.1 |
+| offset | 93 (nominal and 30 samples a corner) | 89.6 |
+| testmode | 6 (2 samples a corner) | 60.4 |
+| adc_dc | 4 (one a corner, and the delayed clock at ff_hot) | 28.0 |
+| model | 3 | 23.7 |
+| fault cdac_group_units (model at tt) | 1 | 7.5 |
+| powerup | 3 | 6.9 |
+| fullscale | 3 | 6.6 |
+| tracking | 1 (ss_cold) | 4.1 |
+| flow (two threads) | 1 | 2.8 |
+| stress, hold_idle, decide, noise, vtc_op, switch, cdac_step | 3 each | 2.4 together |
+| logic, and the faults on vtc_op and logic | 1, 3 and 1 | under 0.1 |
 
 ## 6. Open items
 
