@@ -47,24 +47,31 @@ def parse_levels(text, expected):
     return [levels[index] for index in sorted(levels)]
 
 
+def least_squares(points):
+    """(slope, intercept) of the least-squares line through (x, y) points."""
+    count = len(points)
+    if count < 2:
+        raise FitError("a line needs two points")
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise FitError("every point has the same input")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
 def fit_line(points):
     """Least-squares (gain, offset) of code against vin, in codes per volt."""
-    count = len(points)
-    if count < 3:
+    if len(points) < 3:
         raise FitError("at least three levels are needed for a fit")
-
-    mean_vin = sum(vin for vin, _ in points) / count
-    mean_code = sum(code for _, code in points) / count
-    spread = sum((vin - mean_vin) ** 2 for vin, _ in points)
-    if spread == 0:
-        raise FitError("every level has the same input")
-    gain = sum((vin - mean_vin) * (code - mean_code) for vin, code in points) / spread
+    gain, offset = least_squares(points)
 
     # An inverted converter must not hide behind the fit.
     if gain <= 0:
         raise FitError(f"codes fall as the input rises (gain {gain:.4g} per volt)")
 
-    return gain, mean_code - gain * mean_vin
+    return gain, offset
 
 
 def code_error(points):

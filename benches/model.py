@@ -372,14 +372,10 @@ def core_deck(title, settings, inputs_mv, forced):
 
 def line_fit(points):
     """Least-squares (slope, intercept) of (x, y) points."""
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if count < 2 or spread == 0:
-        raise ModelError("a fit needs two different inputs")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return slope, mean_y - slope * mean_x
+    try:
+        return codefit.least_squares(points)
+    except codefit.FitError:
+        raise ModelError("a fit needs two different inputs") from None
 
 
 def vtc_fit(points):
