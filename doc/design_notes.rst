@@ -289,6 +289,22 @@ Each signoff sim empties its output folder, so a loop of one run a corner
 leaves only the last corner's logs. A three-corner plot takes its logs from
 one run with all corners or from a signoff run folder.
 
+3.14 Code file of the spectrum plot
+-----------------------------------
+
+The plot script first read the model's sine codes as one code a line and
+took any file whose name held "code", so it stopped on the model's run folder,
+which holds both sine_codes.txt and ramp_codes.txt. It now reads
+sine_codes.txt with the model's own parser of INDEX CODE lines.
+
+3.15 Planted model fault and the CI time
+----------------------------------------
+
+The CDAC fault aimed at sndr_model reran the model bench at three corners,
+which signoff ran two at a time after the spec check, and took 749 s of the
+41.2 minute CI run of 2026-12-25 on commit 6c322c1. The fault now aims at a
+model DNL row at tt, one model run, and took 451 s in the next CI run.
+
 4. Layout
 =========
 
@@ -345,7 +361,7 @@ ss_n40C_1v60, which is also the converter's ss_cold.
 
 With both Liberty corners loaded in one OpenSTA session, the second corner
 was timed with the first library's pin capacitances, about 30 ps off on
-hold and 60 ps on setup. The figures of the flow bench now come from one
+hold and 60 ps on setup (flow, signoff sim of 2026-12-25). The figures of the flow bench now come from one
 session a corner on the routed design and its parasitics. The flow's own
 repair still sees both corners at once, and its 0.1 ns hold margin covers
 that error.
@@ -373,7 +389,8 @@ of the slower run (model, tt, signoff sim of 2026-12-25).
 ---------------------------------------
 
 With fixed inputs of 0.1 mV, one free core ran about 3 ps from a tie, inside
-the latch's own offset, and its decision had no known sign. The free cores
+the latch's own offset (model, tt, extracted core, signoff sim of
+2026-12-25), and its decision had no known sign. The free cores
 now sit at the VTC offset plus and minus 0.1, 0.3 and 1 mV, and a decision
 against its VTC fails the bench.
 
@@ -395,13 +412,14 @@ so the model's testbench stops with $fatal on a failure.
 ------------------
 
 A top plate recomputed through a function call on every bottom-plate change
-cost 0.7 ms a frame in Icarus. Step voltages computed once a line halved it.
+cost 0.7 ms a frame in Icarus (model, tt, signoff sim of 2026-12-25). Step voltages computed once a line halved it.
 
 6.6 Noise of the model comparator in the controller bench
 ---------------------------------------------------------
 
 With the model's comparator in the controller bench, the conversion at -0.9
-LSB read 510 against 511, because the input sits 0.23 mV from a transition
+LSB read 510 against 511 (make logic of 2026-12-25, model at nominal tt
+parameters), because the input sits 0.23 mV from a transition
 and the comparator noise is 0.17 mV. The bench now accepts either code where
 the input lies within four noise sigmas and the offset of a transition, and
 an exact code elsewhere.
