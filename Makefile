@@ -21,7 +21,7 @@ build/sar_ctrl.vvp: rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # Controller bench around the model's switches, CDAC and comparator
-build/sar_ctrl_tb.vvp: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv model/top_plate.sv model/vtc_comparator.sv tb/model_params.svh
+build/sar_ctrl_tb.vvp: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv model/signal_path.sv model/top_plate.sv model/vtc_comparator.sv tb/model_params.svh
 	mkdir -p build
 	iverilog -g2012 -I tb -o $@ $(filter %.sv,$^)
 

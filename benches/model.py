@@ -45,8 +45,8 @@ LINE_PORTS = [f"ctl_h{group}" for group in range(8, 0, -1)] + \
              [f"ctl_l{group}" for group in range(8, 0, -1)] + ["ctl_0"]
 FIXED_PORTS = ("vss", "vref", "vdd")
 
-MODEL_SOURCES = ["model/model_tb.sv", "model/thole_sar_model.sv", "model/top_plate.sv",
-                 "model/vtc_comparator.sv", "rtl/sar_ctrl.sv"]
+MODEL_SOURCES = ["model/model_tb.sv", "model/thole_sar_model.sv", "model/signal_path.sv",
+                 "model/top_plate.sv", "model/vtc_comparator.sv", "rtl/sar_ctrl.sv"]
 COSIM_SOURCES = ["rtl/sar_ctrl_cosim.sv", "rtl/sar_ctrl.sv"]
 
 

@@ -117,7 +117,6 @@ module sar_ctrl_tb;
     bit  dropped;
 
     real  vinp, vinn, vtestp, vtestn;
-    real  topp, topn;
     logic model_outp, model_outn, model_valid;
 
     wire clk_cmp = clk_ref & cmp_en;
@@ -132,46 +131,8 @@ module sar_ctrl_tb;
         vtestn = COMMON - x_test[test_index] * LSB / 2.0;
     end
 
-    top_plate #(.SEED(SEED_P)) side_p (
-        .sample   (sample),
-        .sel_in   (sel_in),
-        .sel_test (sel_test),
-        .vin      (vinp),
-        .vtest    (vtestp),
-        .ctl_h    (ctlp_h),
-        .ctl_l    (ctlp_l),
-        .ctl_0    (ctlp_0),
-        .top      (topp)
-    );
-
-    top_plate #(.SEED(SEED_N)) side_n (
-        .sample   (sample),
-        .sel_in   (sel_in),
-        .sel_test (sel_test),
-        .vin      (vinn),
-        .vtest    (vtestn),
-        .ctl_h    (ctln_h),
-        .ctl_l    (ctln_l),
-        .ctl_0    (ctln_0),
-        .top      (topn)
-    );
-
-    vtc_comparator #(
-        .GAIN   (VTC_GAIN),
-        .OFFSET (VTC_OFFSET),
-        .NOISE  (VTC_NOISE),
-        .FAST   (VALID_FAST),
-        .TAU    (REGEN_TAU),
-        .KNEE   (REGEN_KNEE),
-        .SEED   (SEED_COMPARATOR)
-    ) comparator (
-        .clk    (clk_cmp),
-        .inp    (topp),
-        .inn    (topn),
-        .outp   (model_outp),
-        .outn   (model_outn),
-        .valid  (model_valid)
-    );
+    signal_path front (.*, .cmp_clk(clk_cmp), .cmp_outp(model_outp), .cmp_outn(model_outn),
+                       .cmp_valid(model_valid));
 
     // CDAC state of one side in LSB, for the excursion check
     function automatic int side_offset(logic [8:1] high, logic [8:1] low, logic lsb);
