@@ -9,6 +9,7 @@ CORNERS      = tt ss_cold ff_hot
 SEED        ?= 7
 PLOTS       ?= vtc dc offset model
 PLOT_PYTHON ?= python3
+DRAWN        = comparator_core
 MAGIC        = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout core plot plots typ corners offset testmode model crossings idle logic flow check clean
@@ -25,19 +26,23 @@ build/sar_ctrl_tb.vvp: tb/sar_ctrl_tb.sv rtl/sar_ctrl.sv model/signal_path.sv mo
 	mkdir -p build
 	iverilog -g2012 -I tb -o $@ $(filter %.sv,$^)
 
-# Comparator core layout, drawn afresh on every call
+# Drawn blocks, each from its own Magic script, afresh on every call
 layout:
-	rm -f build/layout/comparator_core.gds
 	mkdir -p build/layout
-	$(MAGIC) layout/comparator_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s build/layout/comparator_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 # DRC, LVS, extraction and the decide row on the drawn core
 core: layout
 	signoff run signoff/comparator_core.toml
 
 plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/comparator_core.gds doc/comparator_core_layout.png
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Datasheet plots from the recorded runs, with a fresh VTC curve at tt
 plots: layout
