@@ -111,14 +111,4 @@ xdh1  ctl_h1  bottom_h1  vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
 xdl1  ctl_l1  bottom_l1  vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
 xd0   ctl_0   bottom_0   vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
 
-* estimated wire loads
-* Top-plate routing in met4 across the array, about 1.4% of C_T. With the
-* sampling switch junctions the top-plate parasitic is about 1.5%.
-cwtop  top        vss  140f
-* G8 and G7 bottom plates are spread across the array for common centroid.
-cwh8   bottom_h8  vss  20f
-cwl8   bottom_l8  vss  20f
-cwh7   bottom_h7  vss  10f
-cwl7   bottom_l7  vss  10f
-
 .ends cdac_half
