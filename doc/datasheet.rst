@@ -64,7 +64,7 @@ estimated wire loads.
      - Schematic
    * - CDAC half with bottom-plate drivers
      - cells/cdac_half.spice
-     - Schematic
+     - Extracted layout (capacitance only), drawn by layout/cdac_half.tcl
    * - Top level and logic buffers
      - cells/thole_sar.spice
      - Schematic with kit standard-cell transistors
@@ -305,6 +305,8 @@ what was simulated:
 - core: the extracted comparator core with the bias schematic,
 - converter: the extracted core with the switch, CDAC, bias and kit buffers
   as schematics, and the controller RTL where the bench runs it,
+- drawn: the same with the extracted CDAC half, in the runs of 2026-12-25
+  that a table names,
 - schematic: schematics alone,
 - model: the real-number SystemVerilog model.
 
@@ -563,9 +565,10 @@ case. The VTC curve of Section 10 shows steady clocking.
 4.4 Sampling path and CDAC
 --------------------------
 
-The figures of the sampling path and the CDAC are listed below. C_T and the
-G8 settling time come from signoff sim of cdac_step at the three corners on
-2026-12-25, which gives the same top-plate parasitic as the CI run.
+The figures of the sampling path and the CDAC are listed below. C_T, the
+top-plate parasitic and the G8 settling time come from signoff sim of
+cdac_step at the three corners on 2026-12-25 with the extracted CDAC half and
+core, and the other figures from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -606,27 +609,27 @@ G8 settling time come from signoff sim of cdac_step at the three corners on
    * - Total capacitance C_T of one CDAC half
      - cdac_step
      -
-     - 10.16
-     - 12.01
-     - 8.51
+     - 10.71
+     - 12.56
+     - 9.06
      - pF
-     - converter
+     - drawn
    * - Top-plate parasitic Cp over C_T, core as load
      - cdac_step
      - 0.025
-     - 0.0205
-     - 0.0175
-     - 0.0245
+     - 0.0151
+     - 0.0130
+     - 0.0179
      -
-     - converter
+     - drawn
    * - G8 half step settled to 0.25 LSB
      - cdac_step
      - 178.5
-     - 24.9
-     - 34.2
-     - 19.0
+     - 30.4
+     - 40.8
+     - 23.8
      - ns
-     - converter
+     - drawn
    * - Largest thin-oxide drain-source voltage, full-scale input
      - stress
      - 1.98
@@ -758,8 +761,9 @@ the CDAC steps, so the converted differential range is
 The gain error is range / 2.4 V - 1, and one LSB is range / 1024. Inputs
 beyond the range read 0 or 1023. The table gives the range from the
 top-plate parasitic of cdac_step and, as a check, the range implied by the
-two codes of the fullscale bench, which span 2.328 V. The check is good to
-about one code in 1015, or 0.1%.
+two codes of the fullscale bench, which span 2.328 V. Both come from signoff
+sim of their bench at the three corners on 2026-12-25 with the extracted CDAC
+half and core. The check is good to about one code in 1010, or 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -771,39 +775,45 @@ about one code in 1015, or 0.1%.
      - ff_hot
      - Unit
    * - Cp/C_T (cdac_step)
-     - 0.0205
-     - 0.0175
-     - 0.0245
+     - 0.0151
+     - 0.0130
+     - 0.0179
      -
    * - Range from Cp/C_T
-     - 2.352
-     - 2.359
-     - 2.343
+     - 2.364
+     - 2.369
+     - 2.358
      - V
    * - Gain error
-     - -2.01
-     - -1.72
-     - -2.39
+     - -1.49
+     - -1.28
+     - -1.76
      - percent
    * - LSB
-     - 2.297
-     - 2.303
-     - 2.288
+     - 2.309
+     - 2.314
+     - 2.302
      - mV
+   * - Codes at -1.164 V and +1.164 V (fullscale)
+     - 7, 1016
+     - 8, 1015
+     - 6, 1017
+     -
    * - Range from the fullscale codes
-     - 2.349
+     - 2.363
+     - 2.367
      - 2.358
-     - 2.339
      - V
    * - Gain error from the fullscale codes
-     - -2.14
+     - -1.56
+     - -1.36
      - -1.75
-     - -2.52
      - percent
 
 The least-squares line through the eight adc_dc levels at tt has a slope of
-435.7 codes per volt (signoff sim of adc_dc at tt, 2026-12-25, which repeats
-the code error and power of the CI run), a range of 2.350 V.
+435.7 codes per volt (signoff sim of adc_dc at tt, 2026-12-25, with the
+schematic CDAC of the CI run, whose code error and power it repeats), a range
+of 2.350 V.
 
 6. Driving the inputs
 =====================
@@ -1030,8 +1040,9 @@ comparator noise estimate.
    2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py --plot
    model`` on its build folder.
 
-The layout of the comparator
-core is shown in doc/comparator_core_layout.png, rendered by ``make plot``.
+The layouts of the comparator core and the CDAC half are shown in
+doc/comparator_core_layout.png and doc/cdac_half_layout.png, rendered by
+``make plot``.
 
 11. Figures not met
 ===================

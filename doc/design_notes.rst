@@ -345,6 +345,36 @@ Magic's contact types include their metal overlap, so via1 must be drawn at
 least 0.26 um and via2 at least 0.28 um wide, and via2 needs another
 0.045 um of metal2 along one axis.
 
+4.5 Via2 enclosure read on metal2
+---------------------------------
+
+The via2.5 check of the kit's KLayout deck names metal3 in its message but
+measures the metal2 enclosure of via2, at least 0.085 um on one of any two
+adjacent edges. The metal2 spurs of the first CDAC drawing began 0.04 um
+before via2 on the plate side, so every unit failed it. The spurs now begin
+0.12 um before the via.
+
+4.6 Driver riser beside its output column
+-----------------------------------------
+
+The riser from each CDAC driver to its bus first stood 0.14 um from the
+driver's output column and failed metal1 spacing in both decks. It now
+carries an output column on upwards where one lies under a plate column, and
+otherwise keeps 0.45 um from every column that reaches the tracks beside it.
+
+4.7 Top plate to bottom plates in the extraction
+------------------------------------------------
+
+Besides the kit's MIM devices, Magic extracts 1.07 to 1.25 fF a unit from
+the top plate to the bottom plates, 553 fF in all (extracted CDAC half of
+2026-12-25). About 0.6 fF a unit is metal4 over the plate inside the MIM,
+which Magic counts at 84 aF/um2 because its plane order does not put the MIM
+layer between metal3 and metal4, although the MIM's top plate shields that
+area. The rest is fringe at the plate edges and varies with a unit's
+neighbours, so the H and L halves of G3 carry 4.61 and 5.01 fF. The total
+adds about 5% to C_T and scales every step with it. Weights taken from the
+extraction must count these capacitors with the units.
+
 5. Controller flow
 ==================
 

@@ -443,7 +443,9 @@ top-plate parasitic of 0.02511 of C_T at ss with low res and cap, against
 0.025, and the sampling devices were then folded about a shared top-plate
 diffusion (design notes, Section 1.10). The switch and cdac_step figures below
 are from the run after that change, and every block meets its rows at every
-crossing.
+crossing. With the drawn CDAC half, cdac_step reads 0.0181 at ss with low RC
+(signoff sim of crossings/crossings.toml on 2026-12-25, extracted CDAC half
+and core), where the schematic read 0.0247.
 
 .. list-table::
    :header-rows: 1

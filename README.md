@@ -18,8 +18,8 @@ keeps its boost capacitor charged, and tracks from the falling edge of clock 0
 to that of clock 2 of every frame. The CDAC keeps its common mode at 0.6 V
 through the conversion. The conversion controller is SystemVerilog, run in
 ngspice through d_cosim, and drives the analog blocks through kit standard-cell
-buffers. The comparator core is drawn by a short Magic script with a
-common-centroid input pair, and every bench simulates its extracted netlist.
+buffers. The comparator core and the CDAC half are drawn by short Magic
+scripts, and every bench simulates their extracted netlists.
 
 ## 1. Block diagram
 
@@ -38,18 +38,30 @@ The blocks are one SPICE subcircuit a file.
 | Block | File |
 |---|---|
 | Input select and sampling switch | cells/sample_switch.spice |
-| CDAC half with bottom-plate drivers | cells/cdac_half.spice |
+| CDAC half with bottom-plate drivers | cells/cdac_half.spice, layout/cdac_half.tcl |
 | Comparator core (VTC pair, TDC latch, hold latch) | cells/comparator_core.spice, layout/comparator_core.tcl |
 | Starve bias | cells/bias.spice |
 | Top level | cells/thole_sar.spice |
 | Controller | rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv |
 
-The comparator core is the only drawn block. Its four input devices (two 6/2
-a side, each folded into two 3/2 fingers) sit in one row A A B B B B A A
-between dummies, inside a substrate tap ring, on one shared source node. The
-channels, detectors, TDC latch and hold latches are mirrored about the axis of
-the row, and the clock buffers and the valid path sit on it. The layout
-measures 2628 um2 and is shown in doc/comparator_core_layout.png.
+The comparator core and the CDAC half are drawn. The core's four input
+devices (two 6/2 a side, each folded into two 3/2 fingers) sit in one row
+A A B B B B A A between dummies, inside a substrate tap ring, on one shared
+source node. The channels, detectors, TDC latch and hold latches are mirrored
+about the axis of the row, and the clock buffers and the valid path sit on
+it. The layout measures 2628 um2 and is shown in
+doc/comparator_core_layout.png.
+
+The CDAC half places its 512 units on 22 by 24 sites inside a ring of dummy
+units with both plates on vss. Each half of G8 to G3 is mirrored about both
+axes of the array, so its centroid is the centre, where G2, G1, G0 and the
+fixed unit sit in a block of six by four sites. The 16 dummy sites of that
+block are the room of the trim units. The top plate is joined by a metal4
+strip over each column and a bus along the top edge. The bottom-plate lines
+run on metal1 in a channel beside each column, never under the top plate's
+routing, down to one metal2 bus a net and the row of 17 drivers along the
+lower edge. The layout measures 19424 um2 and is shown in
+doc/cdac_half_layout.png.
 
 ## 2. Results
 
@@ -102,6 +114,14 @@ Magic's full rules, an LVS match in netgen, and the 1 mV decision of the
 extracted core met at all three corners. The undrawn bias that feeds the core
 in its decide bench is included there as a schematic.
 
+The CDAC half's own configuration, `make cdac` of 2026-12-25 (signoff run of
+signoff/cdac_half.toml), gives SIGNOFF PASS with the same checks and a
+top-plate parasitic of 0.0139, 0.0120 and 0.0165 of C_T at tt, ss_cold and
+ff_hot on the extracted CDAC, loaded by the schematics of the switch, core
+and bias. With the extracted core as load, cdac_step reads 0.0151, 0.0130
+and 0.0179, and fullscale codes 6 and 1017 at ff_hot (signoff sim of each
+bench on 2026-12-25), as listed in Sections 4.4 and 5 of doc/datasheet.rst.
+
 ## 3. Pins
 
 | Pin | Direction | Function |
@@ -147,15 +167,16 @@ The make targets are listed below.
 
 | Target | What it prints | CPU minutes |
 |---|---|---|
-| all | nothing; builds the controller for d_cosim and draws the core into build/layout | under 0.5 |
+| all | nothing; builds the controller for d_cosim and draws the core and the CDAC half into build/layout | under 0.5 |
 | typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
 | corners | the same at tt, ss_cold and ff_hot | 27 |
 | offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 33 |
 | core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | about 1 |
+| cdac | DRC, LVS and extraction of the drawn CDAC half, its top-plate row at every corner and its LVS fault (signoff run of signoff/cdac_half.toml) | under 0.5 |
 | testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 21 |
 | model | the model bench at tt: sndr_db, agree_lsb, inl_lsb and dnl_lsb, with the block figures behind them | 6 |
 | flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 2.5 |
-| layout, plot | draws the core, renders doc/comparator_core_layout.png | under 0.5 |
+| layout, plot | draws the core and the CDAC half, renders doc/comparator_core_layout.png and doc/cdac_half_layout.png | under 0.5 |
 | plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs; needs matplotlib | 2 and the runs it reads |
 | crossings | block benches at the four range crossings, outside CI | not timed |
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI | 75 |
