@@ -62,7 +62,11 @@ let fail   = 0
 let cycle = 0
 let tread = 1.25*tclk
 stop when time > $&tread
-tran 0.1n $&tstop
+
+* The print step also bounds the time step. At 1 ns five samples each at
+* ss_cold and ff_hot read the offsets of a 0.1 ns bound within one search
+* step (0.02 mV), in a fifth of the CPU time.
+tran 1n $&tstop
 
 * first decision at zero input, discarded, settles the reset-phase nodes
 delete all

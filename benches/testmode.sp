@@ -76,7 +76,11 @@ alter vtstn_s dc = $&vn
 * seed: one conversion at zero input
 let tstop = (13 + 0.65)*tclk
 stop when time = $&tstop
-tran 1n $&tend
+
+* The print step also bounds the time step, which only the quiet half
+* periods reach. At 5 ns two samples each at tt and ss_cold read the same
+* codes, transitions and 50% points as at 1 ns, in two thirds of the time.
+tran 5n $&tend
 let code = 0
 let weight = 512
 foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
