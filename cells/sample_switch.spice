@@ -10,10 +10,13 @@ xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16 
 .ends switch_inverter
 
 * The select gates couple every fast move of mid into their drivers, so the
-* drivers must hold them near the rails.
+* drivers must hold them near the rails. The pfet is l=0.25 because at
+* l=0.15 it leaks 34 nA/um at ff_hot, 2.7 uA a switch in hold. Its width
+* keeps the pull-up of l=0.15 and 32 um at ss_cold. The nfet at 24 um holds
+* sel_in_b within 14 mV of ground against the kicks of the pfet TG.
 .subckt select_driver a y vdd vss
-xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=16   l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58
-xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=32   l=0.15  ad=9.28   as=9.28   pd=64.58  ps=64.58
+xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=24   l=0.15  ad=3.48   as=5.22   pd=13.16  ps=19.74
+xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=54   l=0.25  ad=7.83   as=10.44  pd=27.48  ps=36.64
 .ends select_driver
 
 .subckt sample_switch vin vtest top sel_in sel_test sample vdd vss
