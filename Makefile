@@ -9,7 +9,7 @@ CORNERS      = tt ss_cold ff_hot
 SEED        ?= 7
 PLOTS       ?= vtc dc offset model
 PLOT_PYTHON ?= python3
-DRAWN        = comparator_core
+DRAWN        = comparator_core sample_switch bias
 MAGIC        = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all layout core plot plots typ corners offset testmode model crossings idle logic flow check clean

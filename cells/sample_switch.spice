@@ -15,8 +15,8 @@ xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16 
 * keeps the pull-up of l=0.15 and 32 um at ss_cold. The nfet at 24 um holds
 * sel_in_b within 14 mV of ground against the kicks of the pfet TG.
 .subckt select_driver a y vdd vss
-xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=24   l=0.15  ad=3.48   as=5.22   pd=13.16  ps=19.74
-xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=54   l=0.25  ad=7.83   as=10.44  pd=27.48  ps=36.64
+xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=24   l=0.15  ad=3.48   as=5.22   pd=25.16  ps=37.74
+xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=54   l=0.25  ad=7.83   as=10.44  pd=55.74  ps=74.32
 .ends select_driver
 
 .subckt sample_switch vin vtest top sel_in sel_test sample vdd vss
@@ -33,11 +33,12 @@ xisamp   sample      sample_b     vdd  vss  switch_inverter
 * ---------------------------------------------------------------------------
 * LVT so that both devices conduct near 0.9 V at ss_cold. The pfet is wide
 * because it alone carries the top of the range there. The widths keep the
-* select and sampling TGs in series under 300 ohm at ss_cold.
-xmsn   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
-xmsp   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
-xmtn   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
-xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
+* select and sampling TGs in series under 300 ohm at ss_cold. The nfets are
+* drawn as 10 fingers of 6 um, the pfets as 12 of 10 um, vin on the outside.
+xmsn   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=10.44  as=8.7   pd=75.48   ps=62.9
+xmsp   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=20.3   as=17.4  pd=144.06  ps=123.48
+xmtn   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=10.44  as=8.7   pd=75.48   ps=62.9
+xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=20.3   as=17.4  pd=144.06  ps=123.48
 
 * ---------------------------------------------------------------------------
 * sampling gate
@@ -49,11 +50,15 @@ xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35 
 * helps only near the top of the range and stays small to keep the
 * top-plate junction load low.
 * Each device is two fingers about one shared top-plate diffusion, which
-* halves its junction load on the top plate.
-xmn1   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=2.03  as=1.015  pd=14.58  ps=0.29
-xmn2   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=2.03  as=1.015  pd=14.58  ps=0.29
-xmp1   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.58  as=0.29   pd=4.58   ps=0.29
-xmp2   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.58  as=0.29   pd=4.58   ps=0.29
+* halves its junction load on the top plate. The outer (mid) strips are
+* 1.0 um (nfet) and 0.4 um (pfet) wider than the contact needs, which keeps
+* their metal away from the top strip's. At minimum width the strips'
+* coupling put 3.1 fF between mid and top, and the hold droop at ff_hot
+* rose from 0.03 to 0.21 mV as vin moved.
+xmn1   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=9.03  as=1.015  pd=16.58  ps=0.29
+xmn2   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=9.03  as=1.015  pd=16.58  ps=0.29
+xmp1   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=1.38  as=0.29   pd=5.38   ps=0.29
+xmp2   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=1.38  as=0.29   pd=5.38   ps=0.29
 
 * ---------------------------------------------------------------------------
 * bootstrap
