@@ -12,7 +12,7 @@ PLOT_PYTHON ?= python3
 DRAWN        = comparator_core sample_switch bias
 MAGIC        = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core plot plots typ corners offset testmode model crossings idle logic flow check clean
+.PHONY: all layout core switch bias plot plots typ corners offset testmode model crossings idle logic flow check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -38,6 +38,13 @@ layout:
 # DRC, LVS, extraction and the decide row on the drawn core
 core: layout
 	signoff run signoff/comparator_core.toml
+
+# DRC, LVS, extraction and the own row of the drawn switch and bias
+switch: layout
+	signoff run signoff/sample_switch.toml
+
+bias: layout
+	signoff run signoff/bias.toml
 
 plot: layout
 	for cell in $(DRAWN); do \

@@ -13,10 +13,19 @@ xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16 
 * drivers must hold them near the rails. The pfet is l=0.25 because at
 * l=0.15 it leaks 34 nA/um at ff_hot, 2.7 uA a switch in hold. Its width
 * keeps the pull-up of l=0.15 and 32 um at ss_cold. The nfet at 24 um holds
-* sel_in_b within 14 mV of ground against the kicks of the pfet TG.
+* sel_in_b within 14 mV of ground against the kicks of the pfet TG. Both are
+* listed finger by finger as drawn, outer fingers on the supply.
 .subckt select_driver a y vdd vss
-xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=24   l=0.15  ad=3.48   as=5.22   pd=25.16  ps=37.74
-xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=54   l=0.25  ad=7.83   as=10.44  pd=55.74  ps=74.32
+xmn1   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=1.74  pd=6.29  ps=12.58
+xmn2   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmn3   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmn4   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=1.74  pd=6.29  ps=12.58
+xmp1   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
+xmp2   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp3   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp4   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp5   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp6   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
 .ends select_driver
 
 .subckt sample_switch vin vtest top sel_in sel_test sample vdd vss
@@ -33,12 +42,53 @@ xisamp   sample      sample_b     vdd  vss  switch_inverter
 * ---------------------------------------------------------------------------
 * LVT so that both devices conduct near 0.9 V at ss_cold. The pfet is wide
 * because it alone carries the top of the range there. The widths keep the
-* select and sampling TGs in series under 300 ohm at ss_cold. The nfets are
-* drawn as 10 fingers of 6 um, the pfets as 12 of 10 um, vin on the outside.
-xmsn   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=10.44  as=8.7   pd=75.48   ps=62.9
-xmsp   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=20.3   as=17.4  pd=144.06  ps=123.48
-xmtn   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=10.44  as=8.7   pd=75.48   ps=62.9
-xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=20.3   as=17.4  pd=144.06  ps=123.48
+* select and sampling TGs in series under 300 ohm at ss_cold. Each nfet is
+* 10 fingers of 6 um and each pfet 12 of 10 um, listed as drawn with the pin
+* on the outer strips, because the kit's models are binned by width.
+xmsn1   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmsn2   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn3   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn4   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn5   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn6   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn7   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn8   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn9   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn10  vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmsp1   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
+xmsp2   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp3   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp4   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp5   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp6   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp7   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp8   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp9   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp10  vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp11  vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp12  vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
+xmtn1   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmtn2   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn3   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn4   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn5   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn6   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn7   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn8   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn9   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn10  vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmtp1   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
+xmtp2   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp3   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp4   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp5   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp6   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp7   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp8   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp9   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp10  vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp11  vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp12  vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
 
 * ---------------------------------------------------------------------------
 * sampling gate

@@ -95,17 +95,19 @@ foreach dx {-3.0 -1.0 1.0 3.0} {
 # nfet 0.5/8 with its gate on its drain (vbn), source on vss. Source strip
 # left, drain strip right, the gate contact below the channel.
 
+set diodew 0.5
 set dx0 12.0
 set dy0 -44.0
 set dx1 [expr {$dx0 + 8.0}]
 set dxc [expr {$dx0 + 4.0}]
-rect ndiff [expr {$dx0 - 0.29}] $dy0 [expr {$dx1 + 0.29}] [expr {$dy0 + 0.5}]
-rect poly $dx0 [expr {$dy0 - 0.63}] $dx1 [expr {$dy0 + 0.63}]
+set dy1 [expr {$dy0 + $diodew}]
+rect ndiff [expr {$dx0 - 0.29}] $dy0 [expr {$dx1 + 0.29}] $dy1
+rect poly $dx0 [expr {$dy0 - 0.63}] $dx1 [expr {$dy1 + 0.13}]
 rect pc [expr {$dxc - 0.085}] [expr {$dy0 - 0.58}] [expr {$dxc + 0.085}] [expr {$dy0 - 0.41}]
 foreach xa [list [expr {$dx0 - 0.23}] [expr {$dx1 + 0.06}]] {
     set xb [expr {$xa + 0.17}]
-    rect ndiffc $xa [expr {$dy0 + 0.06}] $xb [expr {$dy0 + 0.44}]
-    rect li $xa [expr {$dy0 - 0.02}] $xb [expr {$dy0 + 0.52}]
+    rect ndiffc $xa [expr {$dy0 + 0.06}] $xb [expr {$dy1 - 0.06}]
+    rect li $xa [expr {$dy0 - 0.02}] $xb [expr {$dy1 + 0.02}]
     rect mcon $xa [expr {$dy0 + 0.165}] $xb [expr {$dy0 + 0.335}]
 }
 

@@ -236,13 +236,16 @@ set base1 8.0
 set row2 17.0
 set base2 28.0
 
+# sample_b sits between quiet tracks. A neighbour that moves at the track
+# edge (sample, boost_bot, mid) kicks it past the rail, and the stress rows
+# count that against the inverter and the sampling pfets.
 set tracks(ch1) {
-    gate  mid  vin  vtest  sel_in_on  sel_test_on  sample_b
+    gate  mid  vin  vtest  sel_in_on  sample_b  sel_test_on
     boost_bot  stack  pass_gate  boost_top  sample  vdd  vss
 }
 set tracks(ch2) {
-    vss  vdd  sel_in  sel_in_b  sel_in_on  sel_test  sel_test_b
-    sel_test_on  sample  sample_b  mid  vin  vtest
+    sample  sel_in  sel_in_b  sel_in_on  sel_test  sel_test_b
+    sel_test_on  vss  sample_b  vdd  mid  vin  vtest
 }
 foreach channel {ch1 ch2} base [list $base1 $base2] {
     set i 0
@@ -270,19 +273,21 @@ set row1elements [list \
     {tap ntap 2} \
     {gap 0.1} {well_off} {gap 0.5} \
     {dev nfet 2 0.15 1 gate     {boost_bot mid} std 0} \
+    {gap 0.6} \
     {dev nfet 1 0.15 1 sample_b {vss boost_bot} std 0} \
+    {gap 0.6} \
     {dev nfet 2 0.15 1 sample_b {vss stack} std 0} \
     {tap ptap 2} \
     {gap 2.0} \
     {thick nfet 2    vdd       gate      stack     vss} \
     {gap 2.0} \
-    {thick nfet 1    sample    pass_gate boost_bot vss} \
-    {gap 2.0} \
-    {thick pfet 1    sample    vdd       pass_gate vdd} \
-    {gap 2.0} \
     {thick pfet 2    gate      boost_top vdd       boost_top} \
     {gap 2.0} \
     {thick pfet 0.42 pass_gate boost_top gate      boost_top} \
+    {gap 2.0} \
+    {thick nfet 1    sample    pass_gate boost_bot vss} \
+    {gap 2.0} \
+    {thick pfet 1    sample    vdd       pass_gate vdd} \
 ]
 set end1 [place $row1elements 0.0 $row1 ch1]
 
@@ -302,11 +307,11 @@ set row2elements [list \
     {tap ptap 2} \
     {gap 0.5} {well_on} {gap 0.1} \
     {tap ntap 2} \
+    {dev pfet 4 0.15 1 sample {vdd sample_b} std 0} \
     [list dev pfet 9 0.25 6 sel_in     [alternate 6 vdd sel_in_b] std 0] \
     [list dev pfet 9 0.25 6 sel_in_b   [alternate 6 vdd sel_in_on] std 0] \
     [list dev pfet 9 0.25 6 sel_test   [alternate 6 vdd sel_test_b] std 0] \
     [list dev pfet 9 0.25 6 sel_test_b [alternate 6 vdd sel_test_on] std 0] \
-    {dev pfet 4 0.15 1 sample {vdd sample_b} std 0} \
     {tap ntap 2} \
     [list dev pfet 10 0.35 12 sel_test_b [alternate 12 vtest mid] lvt 0] \
     {tap ntap 2} \
@@ -345,7 +350,7 @@ lappend drops [list ch1 boost_bot $xboostbot [expr {$my - 7.2}]]
 # Metal3 from a channel 1 track up to the same net's channel 2 track.
 
 set linkx 20.0
-foreach net {vss vdd sample sample_b sel_in_on sel_test_on mid vin vtest} {
+foreach net {sample vss vdd sample_b sel_in_on sel_test_on mid vin vtest} {
     lappend drops [list ch1 $net $linkx $tracky(ch2,$net)]
     lappend drops [list ch2 $net $linkx {}]
     set linkx [expr {$linkx + 1.0}]
