@@ -51,10 +51,11 @@ save v(vdd) v(vss) v(vin) v(vtest) v(top) v(sel_in) v(sel_test) v(sample)
 tran 0.1n 11.5u 0 0.2n
 
 * terminals of every device of the switch, drain gate source
-* xmn2 and xmp2 share every terminal with xmn1 and xmp1.
-set thin_devices = ( xisel.xmn xisel.xmp xisel2.xmn xisel2.xmp
-+                    xitest.xmn xitest.xmp xitest2.xmn xitest2.xmp
-+                    xisamp.xmn xisamp.xmp xmsn xmsp xmtn xmtp
+* The fingers of one device share its terminals, so the first stands for
+* all, and xmn2 and xmp2 share every terminal with xmn1 and xmp1.
+set thin_devices = ( xisel.xmn1 xisel.xmp1 xisel2.xmn1 xisel2.xmp1
++                    xitest.xmn1 xitest.xmp1 xitest2.xmn1 xitest2.xmp1
++                    xisamp.xmn xisamp.xmp xmsn1 xmsp1 xmtn1 xmtp1
 +                    xmn1 xmp1 xmbc xmgc xmbi )
 set thin_drains  = ( xdut.sel_in_b xdut.sel_in_b xdut.sel_in_on xdut.sel_in_on
 +                    xdut.sel_test_b xdut.sel_test_b xdut.sel_test_on xdut.sel_test_on

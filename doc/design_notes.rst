@@ -118,6 +118,19 @@ halves their junction load on the top plate. The figure now reads 0.02467
 there, with the switch resistance unchanged (switch and cdac_step, make
 crossings after the change).
 
+1.11 Select driver leakage at ff_hot
+------------------------------------
+
+The select drivers of Section 1.8 drew 2.67 uA a switch in hold at ff_hot
+(hold_current, ff_hot, schematic, signoff sim of 2026-12-25). Almost all of
+it is the off pfet. At 1.98 V and 85 C a pfet_01v8 of l = 0.15 leaks
+34 nA/um against 5 pA/um at l = 0.25, while the nfet of l = 0.15 leaks
+0.11 nA/um (operating points of single ff devices, 2026-12-25). The driver
+pfets are now 54/0.25, which keeps the pull-up of the 32/0.15 device at
+ss_cold, and the nfets 24/0.15, which hold sel_in_b within 15 mV of ground
+against the kicks of the pfet TG. One switch in hold now draws 1.2 nA at
+ff_hot (hold_current, ff_hot, extracted switch, signoff sim of 2026-12-25).
+
 2. Controller and co-simulation
 ===============================
 
@@ -344,6 +357,46 @@ coupling but gave them different neighbours, and the offset grew to
 Magic's contact types include their metal overlap, so via1 must be drawn at
 least 0.26 um and via2 at least 0.28 um wide, and via2 needs another
 0.045 um of metal2 along one axis.
+
+4.5 Top-plate strips beside the mid columns
+-------------------------------------------
+
+In the first drawing of the switch the top-plate strip of each sampling pair
+rose on metal1 to a channel track between the mid columns. The extraction
+put 4.6 fF between top and mid, cdac_step read 0.02518 of C_T at ff_hot
+against 0.025, and the hold droop at ff_hot rose from 0.03 to 0.21 mV,
+because mid follows vin through the hold (switch and cdac_step, ff_hot,
+extracted switch, signoff sim of 2026-12-25). The top strips now keep their
+metal1 on the diffusion and join on one short metal2 line inside the row, and
+the outer (mid) strips of the nfet and pfet pairs are 1.0 and 0.4 um wider
+than the contact needs, with the contact at the outer edge. The top plate
+now carries 2.4 fF of wiring, 1.8 fF of it to mid.
+
+4.6 Kicks on sample_b from its neighbours
+-----------------------------------------
+
+With sample and sample_b on adjacent metal2 tracks and sample_b beside
+boost_bot, the extracted switch read 2.0073 V drain to source in the sample
+inverter and 2.0092 V gate to channel in xmp1 (stress, ff_hot, signoff sim of
+2026-12-25), against 2.0004 and 2.007 V on the schematic. sample_b now runs
+between supply and static select tracks, and the small bootstrap devices are
+spaced so that no boost_bot or mid column lies next to a sample_b gate
+column.
+
+4.7 Folded select TGs and the model bin
+---------------------------------------
+
+As in Section 4.2, the select TGs drawn as fingers of 6 um (nfet) and 10 um
+(pfet) do not simulate as one 60 or 120 um device. The worst sampler
+resistance at ss_cold rose from 274.8 to 282.6 ohm on the schematic once it
+listed the fingers as drawn (switch, ss_cold, signoff sim of 2026-12-25).
+
+4.8 N-well taps of the driver row
+---------------------------------
+
+Magic's latch-up rule LU.3 failed on the driver pfets in the middle of the
+second row, more than 15 um from the n-well taps at its ends. n-well taps now
+sit between the drivers and each select pfet.
 
 5. Controller flow
 ==================

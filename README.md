@@ -18,8 +18,8 @@ keeps its boost capacitor charged, and tracks from the falling edge of clock 0
 to that of clock 2 of every frame. The CDAC keeps its common mode at 0.6 V
 through the conversion. The conversion controller is SystemVerilog, run in
 ngspice through d_cosim, and drives the analog blocks through kit standard-cell
-buffers. The comparator core is drawn by a short Magic script with a
-common-centroid input pair, and every bench simulates its extracted netlist.
+buffers. The comparator core, the input switch and the bias are each drawn by
+a short Magic script, and every bench simulates their extracted netlists.
 
 ## 1. Block diagram
 
@@ -37,19 +37,29 @@ The blocks are one SPICE subcircuit a file.
 
 | Block | File |
 |---|---|
-| Input select and sampling switch | cells/sample_switch.spice |
+| Input select and sampling switch | cells/sample_switch.spice, layout/sample_switch.tcl |
 | CDAC half with bottom-plate drivers | cells/cdac_half.spice |
 | Comparator core (VTC pair, TDC latch, hold latch) | cells/comparator_core.spice, layout/comparator_core.tcl |
-| Starve bias | cells/bias.spice |
+| Starve bias | cells/bias.spice, layout/bias.tcl |
 | Top level | cells/thole_sar.spice |
 | Controller | rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv |
 
-The comparator core is the only drawn block. Its four input devices (two 6/2
+The comparator core, the switch and the bias are drawn. The core's four input devices (two 6/2
 a side, each folded into two 3/2 fingers) sit in one row A A B B B B A A
 between dummies, inside a substrate tap ring, on one shared source node. The
 channels, detectors, TDC latch and hold latches are mirrored about the axis of
 the row, and the clock buffers and the valid path sit on it. The layout
 measures 2628 um2 and is shown in doc/comparator_core_layout.png.
+
+The switch places the select TGs and the sampling pairs in one row with the
+bootstrap, and the drivers and select pfets in a second row. Each sampling
+pair is two fingers about one 0.29 um top-plate strip, and the two pairs join
+on one short metal2 line, so the top plate carries 2.4 fF of wiring. The
+thick-oxide devices and the 14 um boost MIM come from the kit's generators.
+The bias is twelve straight 0.35 x 95 um res_high_po segments side by side,
+the 0.5/8 diode and the two 23 um MIMs. The layouts measure 2517 um2 and
+4078 um2 and are shown in doc/sample_switch_layout.png and
+doc/bias_layout.png (signoff run of each configuration, 2026-12-25).
 
 ## 2. Results
 
@@ -147,15 +157,17 @@ The make targets are listed below.
 
 | Target | What it prints | CPU minutes |
 |---|---|---|
-| all | nothing; builds the controller for d_cosim and draws the core into build/layout | under 0.5 |
+| all | nothing; builds the controller for d_cosim and draws the core, switch and bias into build/layout | under 0.5 |
 | typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
 | corners | the same at tt, ss_cold and ff_hot | 27 |
 | offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 33 |
 | core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | about 1 |
+| switch | the same for the switch with its resistance row (signoff/sample_switch.toml) | about 1 |
+| bias | the same for the bias with its VTC sensitivity row, the core on its schematic (signoff/bias.toml) | under 0.5 |
 | testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 21 |
 | model | the model bench at tt: sndr_db, agree_lsb, inl_lsb and dnl_lsb, with the block figures behind them | 6 |
 | flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 2.5 |
-| layout, plot | draws the core, renders doc/comparator_core_layout.png | under 0.5 |
+| layout, plot | draws the core, switch and bias, renders doc/NAME_layout.png for each | under 0.5 |
 | plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs; needs matplotlib | 2 and the runs it reads |
 | crossings | block benches at the four range crossings, outside CI | not timed |
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI | 75 |
