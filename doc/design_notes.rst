@@ -398,6 +398,21 @@ Magic's latch-up rule LU.3 failed on the driver pfets in the middle of the
 second row, more than 15 um from the n-well taps at its ends. n-well taps now
 sit between the drivers and each select pfet.
 
+4.9 Idle pin kicked at a change of mode
+---------------------------------------
+
+The select TGs of the drawn switch interleave mid strips with pin strips,
+and the extraction puts 33 fF between mid and vtest and 39 fF between mid and
+vin. When the new select TG closes, mid swings 1 V within a nanosecond, and
+the idle pin takes a 0.2 ns spike of 400 uA through its 100 ohm source,
+against 5.2 uA on the schematic (one switch, mode change at ff_hot, ngspice
+run of 2026-12-25). testmode reads 414 uA at ff_hot against the 100 uA of
+select_isolation (testmode, ff_hot, extracted switch, signoff sim of
+2026-12-25), and 67.8 uA on the schematic. The charge is about 40 fC, far
+below that of a join, but the row reads the peak current. Strips 1.09 um wide
+cut the coupling only to 18 and 25 fF, because the columns and tracks of the
+three nets run side by side as well, so the row stays open.
+
 5. Controller flow
 ==================
 
