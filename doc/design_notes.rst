@@ -129,7 +129,8 @@ it is the off pfet. At 1.98 V and 85 C a pfet_01v8 of l = 0.15 leaks
 pfets are now 54/0.25, which keeps the pull-up of the 32/0.15 device at
 ss_cold, and the nfets 24/0.15, which hold sel_in_b within 15 mV of ground
 against the kicks of the pfet TG. One switch in hold now draws 1.2 nA at
-ff_hot (hold_current, ff_hot, extracted switch, signoff sim of 2026-12-25).
+ff_hot, and the converter 12.39 uW against 22.86 uW (hold_current and
+adc_dc, ff_hot, extracted switch, bias and core, signoff sim of 2026-12-25).
 
 2. Controller and co-simulation
 ===============================
@@ -370,7 +371,11 @@ extracted switch, signoff sim of 2026-12-25). The top strips now keep their
 metal1 on the diffusion and join on one short metal2 line inside the row, and
 the outer (mid) strips of the nfet and pfet pairs are 1.0 and 0.4 um wider
 than the contact needs, with the contact at the outer edge. The top plate
-now carries 2.4 fF of wiring, 1.8 fF of it to mid.
+now carries 2.4 fF of wiring, 1.8 fF of it to mid, and one switch in hold
+loads it with 10.8 fF against 8.3 fF on the schematic (AC run at ff_hot,
+2026-12-25). cdac_step reads 0.02483 of C_T at ff_hot and 0.02497 at ss with
+low res and cap, and the droop is 0.108 to 0.136 mV (cdac_step and switch,
+extracted switch, signoff sim of 2026-12-25).
 
 4.6 Kicks on sample_b from its neighbours
 -----------------------------------------
