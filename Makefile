@@ -9,10 +9,10 @@ CORNERS      = tt ss_cold ff_hot
 SEED        ?= 7
 PLOTS       ?= vtc dc offset model
 PLOT_PYTHON ?= python3
-DRAWN        = comparator_core cdac_half
+DRAWN        = comparator_core cdac_half sample_switch bias
 MAGIC        = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core cdac plot plots typ corners offset testmode model crossings idle logic flow check clean
+.PHONY: all layout core cdac switch bias plot plots typ corners offset testmode model crossings idle logic flow check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -42,6 +42,13 @@ core: layout
 # DRC, LVS, extraction and the top-plate row on the drawn CDAC half
 cdac: layout
 	signoff run signoff/cdac_half.toml
+
+# DRC, LVS, extraction and the own row of the drawn switch and bias
+switch: layout
+	signoff run signoff/sample_switch.toml
+
+bias: layout
+	signoff run signoff/bias.toml
 
 plot: layout
 	for cell in $(DRAWN); do \

@@ -10,10 +10,22 @@ xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16 
 .ends switch_inverter
 
 * The select gates couple every fast move of mid into their drivers, so the
-* drivers must hold them near the rails.
+* drivers must hold them near the rails. The pfet is l=0.25 because at
+* l=0.15 it leaks 34 nA/um at ff_hot, 2.7 uA a switch in hold. Its width
+* keeps the pull-up of l=0.15 and 32 um at ss_cold. The nfet at 24 um holds
+* sel_in_b within 14 mV of ground against the kicks of the pfet TG. Both are
+* listed finger by finger as drawn, outer fingers on the supply.
 .subckt select_driver a y vdd vss
-xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=16   l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58
-xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=32   l=0.15  ad=9.28   as=9.28   pd=64.58  ps=64.58
+xmn1   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=1.74  pd=6.29  ps=12.58
+xmn2   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmn3   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmn4   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=1.74  pd=6.29  ps=12.58
+xmp1   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
+xmp2   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp3   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp4   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp5   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmp6   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
 .ends select_driver
 
 .subckt sample_switch vin vtest top sel_in sel_test sample vdd vss
@@ -30,11 +42,53 @@ xisamp   sample      sample_b     vdd  vss  switch_inverter
 * ---------------------------------------------------------------------------
 * LVT so that both devices conduct near 0.9 V at ss_cold. The pfet is wide
 * because it alone carries the top of the range there. The widths keep the
-* select and sampling TGs in series under 300 ohm at ss_cold.
-xmsn   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
-xmsp   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
-xmtn   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.15  ad=17.4  as=17.4  pd=120.58  ps=120.58
-xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35  ad=34.8  as=34.8  pd=240.58  ps=240.58
+* select and sampling TGs in series under 300 ohm at ss_cold. Each nfet is
+* 10 fingers of 6 um and each pfet 12 of 10 um, listed as drawn with the pin
+* on the outer strips, because the kit's models are binned by width.
+xmsn1   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmsn2   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn3   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn4   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn5   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn6   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn7   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn8   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn9   vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmsn10  vin    sel_in_on    mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmsp1   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
+xmsp2   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp3   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp4   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp5   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp6   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp7   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp8   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp9   vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp10  vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp11  vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmsp12  vin    sel_in_b     mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
+xmtn1   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmtn2   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn3   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn4   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn5   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn6   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn7   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn8   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn9   vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
+xmtn10  vtest  sel_test_on  mid  vss  sky130_fd_pr__nfet_01v8_lvt  w=6  l=0.15  ad=1.74  as=0.87  pd=12.58  ps=6.29
+xmtp1   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
+xmtp2   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp3   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp4   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp5   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp6   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp7   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp8   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp9   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp10  vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp11  vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=1.45  as=1.45  pd=10.29  ps=10.29
+xmtp12  vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10  l=0.35  ad=2.9  as=1.45  pd=20.58  ps=10.29
 
 * ---------------------------------------------------------------------------
 * sampling gate
@@ -46,11 +100,15 @@ xmtp   vtest  sel_test_b   mid  vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35 
 * helps only near the top of the range and stays small to keep the
 * top-plate junction load low.
 * Each device is two fingers about one shared top-plate diffusion, which
-* halves its junction load on the top plate.
-xmn1   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=2.03  as=1.015  pd=14.58  ps=0.29
-xmn2   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=2.03  as=1.015  pd=14.58  ps=0.29
-xmp1   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.58  as=0.29   pd=4.58   ps=0.29
-xmp2   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.58  as=0.29   pd=4.58   ps=0.29
+* halves its junction load on the top plate. The outer (mid) strips are
+* 1.0 um (nfet) and 0.4 um (pfet) wider than the contact needs, which keeps
+* their metal away from the top strip's. At minimum width the strips'
+* coupling put 3.1 fF between mid and top, and the hold droop at ff_hot
+* rose from 0.03 to 0.21 mV as vin moved.
+xmn1   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=9.03  as=1.015  pd=16.58  ps=0.29
+xmn2   mid  gate      top  vss  sky130_fd_pr__nfet_01v8  w=7   l=0.18  ad=9.03  as=1.015  pd=16.58  ps=0.29
+xmp1   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=1.38  as=0.29   pd=5.38   ps=0.29
+xmp2   mid  sample_b  top  vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=1.38  as=0.29   pd=5.38   ps=0.29
 
 * ---------------------------------------------------------------------------
 * bootstrap

@@ -118,6 +118,20 @@ halves their junction load on the top plate. The figure now reads 0.02467
 there, with the switch resistance unchanged (switch and cdac_step, make
 crossings after the change).
 
+1.11 Select driver leakage at ff_hot
+------------------------------------
+
+The select drivers of Section 1.8 drew 2.67 uA a switch in hold at ff_hot
+(hold_current, ff_hot, schematic, signoff sim of 2026-12-25). Almost all of
+it is the off pfet. At 1.98 V and 85 C a pfet_01v8 of l = 0.15 leaks
+34 nA/um against 5 pA/um at l = 0.25, while the nfet of l = 0.15 leaks
+0.11 nA/um (operating points of single ff devices, 2026-12-25). The driver
+pfets are now 54/0.25, which keeps the pull-up of the 32/0.15 device at
+ss_cold, and the nfets 24/0.15, which hold sel_in_b within 15 mV of ground
+against the kicks of the pfet TG. One switch in hold now draws 1.2 nA at
+ff_hot, and the converter 12.39 uW against 22.86 uW (hold_current and
+adc_dc, ff_hot, extracted switch, bias and core, signoff sim of 2026-12-25).
+
 2. Controller and co-simulation
 ===============================
 
@@ -374,6 +388,65 @@ area. The rest is fringe at the plate edges and varies with a unit's
 neighbours, so the H and L halves of G3 carry 4.61 and 5.01 fF. The total
 adds about 5% to C_T and scales every step with it. Weights taken from the
 extraction must count these capacitors with the units.
+
+4.8 Top-plate strips beside the mid columns
+-------------------------------------------
+
+In the first drawing of the switch the top-plate strip of each sampling pair
+rose on metal1 to a channel track between the mid columns. The extraction
+put 4.6 fF between top and mid, cdac_step read 0.02518 of C_T at ff_hot
+against 0.025, and the hold droop at ff_hot rose from 0.03 to 0.21 mV,
+because mid follows vin through the hold (switch and cdac_step, ff_hot,
+extracted switch, signoff sim of 2026-12-25). The top strips now keep their
+metal1 on the diffusion and join on one short metal2 line inside the row, and
+the outer (mid) strips of the nfet and pfet pairs are 1.0 and 0.4 um wider
+than the contact needs, with the contact at the outer edge. The top plate
+now carries 2.4 fF of wiring, 1.8 fF of it to mid, and one switch in hold
+loads it with 10.8 fF against 8.3 fF on the schematic (AC run at ff_hot,
+2026-12-25). cdac_step reads 0.02483 of C_T at ff_hot and 0.02497 at ss with
+low res and cap, and the droop is 0.108 to 0.136 mV (cdac_step and switch,
+extracted switch, signoff sim of 2026-12-25).
+
+4.9 Kicks on sample_b from its neighbours
+-----------------------------------------
+
+With sample and sample_b on adjacent metal2 tracks and sample_b beside
+boost_bot, the extracted switch read 2.0073 V drain to source in the sample
+inverter and 2.0092 V gate to channel in xmp1 (stress, ff_hot, signoff sim of
+2026-12-25), against 2.0004 and 2.007 V on the schematic. sample_b now runs
+between supply and static select tracks, and the small bootstrap devices are
+spaced so that no boost_bot or mid column lies next to a sample_b gate
+column.
+
+4.10 Folded select TGs and the model bin
+----------------------------------------
+
+As in Section 4.2, the select TGs drawn as fingers of 6 um (nfet) and 10 um
+(pfet) do not simulate as one 60 or 120 um device. The worst sampler
+resistance at ss_cold rose from 274.8 to 282.6 ohm on the schematic once it
+listed the fingers as drawn (switch, ss_cold, signoff sim of 2026-12-25).
+
+4.11 N-well taps of the driver row
+----------------------------------
+
+Magic's latch-up rule LU.3 failed on the driver pfets in the middle of the
+second row, more than 15 um from the n-well taps at its ends. n-well taps now
+sit between the drivers and each select pfet.
+
+4.12 Idle pin kicked at a change of mode
+----------------------------------------
+
+The select TGs of the drawn switch interleave mid strips with pin strips,
+and the extraction puts 33 fF between mid and vtest and 39 fF between mid and
+vin. When the new select TG closes, mid swings 1 V within a nanosecond, and
+the idle pin takes a 0.2 ns spike of 400 uA through its 100 ohm source,
+against 5.2 uA on the schematic (one switch, mode change at ff_hot, ngspice
+run of 2026-12-25). testmode reads 414 uA at ff_hot against the 100 uA of
+select_isolation (testmode, ff_hot, extracted switch, signoff sim of
+2026-12-25), and 67.8 uA on the schematic. The charge is about 40 fC, far
+below that of a join, but the row reads the peak current. Strips 1.09 um wide
+cut the coupling only to 18 and 25 fF, because the columns and tracks of the
+three nets run side by side as well, so the row stays open.
 
 5. Controller flow
 ==================
