@@ -319,6 +319,35 @@ which signoff ran two at a time after the spec check, and took 749 s of the
 41.2 minute CI run of 2026-12-25 on commit 6c322c1. The fault now aims at a
 model DNL row at tt, one model run, and took 451 s in the next CI run.
 
+3.16 Step bound of the offset and testmode benches
+--------------------------------------------------
+
+The offset bench bounded its step to its 0.1 ns print step, so one run took
+49 CPU seconds at tt, and its 93 runs took 89.6 of the 232 CPU minutes of
+the CI run of 2026-12-25 on commit 7a56d09. With a 1 ns bound one run takes
+9 to 12 s. Five mismatch samples each at ss_cold and ff_hot read the same
+offsets as with the 0.1 ns bound, except one sample at ss_cold that moved by
+one search step of 0.02 mV (offset, signoff sim of 2026-12-25 with each deck,
+extracted core). The testmode bench at a 5 ns bound took 8.5 CPU minutes for
+two samples at tt against 13.7 at 1 ns, and two samples each at tt and
+ss_cold read the same codes, transitions and 50% points, with the current
+between the pin pairs within 0.5% (testmode, signoff sim of 2026-12-25 with
+each deck). A larger bound helps the converter benches less than the offset
+bench, because about 250 of the time points of a clock fall in the 18 ns
+after its two edges, where the circuit itself sets the step (a 40-clock run
+of the converter at tt took 82 s at 1 ns and 59 s at 5 ns, direct ngspice
+runs with statistics on).
+
+3.17 Queue order of the sign-off runs
+-------------------------------------
+
+signoff queues the runs in the order of the rows that first need them, the
+included locked rows ahead of the own rows, and starts them as cores free.
+The delayed-clock adc_dc belonged to an own row near the end of the file, so
+it started when the three corner runs had ended and ran alone for 13
+minutes. Its rows now run on a bench entry of their own (adc_dc_late), and
+the own rows with the longest runs come first in the file.
+
 4. Layout
 =========
 
