@@ -50,12 +50,16 @@ save v(vinp) v(vinn) v(eoc) v(unres)
 +    v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 +    i(vdda) i(vrefs)
 +    v(xadc.cmp_clk) v(xadc.valid) v(xadc.outp) v(xadc.outn) v(xadc.vbn)
++    v(xadc.topp) v(xadc.topn)
 let tstop = 127*tclk
 tran 1n $&tstop
 
 * Frame k samples until 14k+3 clocks and shows its code from 14k+13.5.
 let k = 1
 let good = 0
+let rnines = vector(8)*0
+let rtens  = vector(8)*0
+let steps  = vector(8)*0
 while k <= 8
   let nth = k + 1
   meas tran teoc when v(eoc)=0.9 rise=$&nth
@@ -76,11 +80,53 @@ while k <= 8
     end
     let vin = vp - vn
     echo "level $&k $&vin $&code"
-    let good = good + 1
+
+    * Top-plate difference 2 ns before decisions 9 and 10. The G0 step
+    * between them follows decision 9 (bit d1), and its size is the LSB.
+    let tnine = (14*k + 11.5)*tclk - 2e-9
+    let tten  = (14*k + 12.5)*tclk - 2e-9
+    let pnine = 1e30
+    let nnine = 1e30
+    let pten  = 1e30
+    let nten  = 1e30
+    meas tran pnine find v(xadc.topp) at=$&tnine
+    meas tran nnine find v(xadc.topn) at=$&tnine
+    meas tran pten  find v(xadc.topp) at=$&tten
+    meas tran nten  find v(xadc.topn) at=$&tten
+    let index = k - 1
+    let rnines[index] = pnine - nnine
+    let rtens[index]  = pten - nten
+    let bnine = floor(code/2) - 2*floor(code/4)
+    let steps[index]  = (2*bnine - 1)*(rnines[index] - rtens[index])
+    if (pnine < 1e29) & (nnine < 1e29) & (pten < 1e29) & (nten < 1e29)
+      let good = good + 1
+    else
+      echo "adc_dc: level $&k has no top-plate read"
+    end
   else
     echo "adc_dc: frame $&k has no EOC at the expected time"
   end
   let k = k + 1
+end
+
+* Residue at decision 10 in LSB, each level's G0 step within 10% of
+* their mean
+if good = 8
+  let lsb = mean(steps)
+  if (lsb > 0) & (vecmax(abs(steps - lsb)) < 0.1*lsb)
+    let lsb_mv = lsb*1e3
+    echo "lsb_mv = $&lsb_mv"
+    let k = 1
+    while k <= 8
+      let index = k - 1
+      let residue = rtens[index]/lsb
+      echo "residue $&k $&residue"
+      let k = k + 1
+    end
+  else
+    echo "adc_dc: the G0 steps are not one size"
+    print steps
+  end
 end
 
 * Power over seven whole frames, between the EOCs of levels 1 and 8

@@ -22,6 +22,7 @@ module vtc_comparator #(
 );
 
     integer seed;
+    integer noisy;
     integer evaluation;
     integer resolved;
     real    draw;
@@ -30,6 +31,7 @@ module vtc_comparator #(
 
     initial begin
         seed       = SEED;
+        noisy      = !$test$plusargs("noiseless");
         evaluation = 0;
         resolved   = 0;
         outp       = 1'b0;
@@ -58,7 +60,7 @@ module vtc_comparator #(
         valid      = 1'b0;
         evaluation = evaluation + 1;
         draw       = $dist_normal(seed, 0, 1000000) * 1.0e-6;
-        lead       = GAIN * (inp - inn - OFFSET + NOISE * draw);
+        lead       = GAIN * (inp - inn - OFFSET + noisy * NOISE * draw);
         delay      = regeneration(lead);
         resolved  <= #(delay) evaluation;
     end

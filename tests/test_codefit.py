@@ -47,6 +47,11 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(gain, 400.0, places=9)
         self.assertAlmostEqual(offset, 300.0, places=9)
 
+    def test_residue_lines_are_left_alone(self):
+        points = codefit.parse_levels(read_case("adc_dc_residue.log"), 8)
+        self.assertEqual(points[0], (-1.14, 16))
+        self.assertEqual(points[7], (0.09, 551))
+
     def test_script_prints_figure(self):
         result = run_script("adc_dc_known.log")
         self.assertEqual(result.returncode, 0, result.stderr)
