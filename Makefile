@@ -12,7 +12,7 @@ PLOT_PYTHON ?= python3
 DRAWN        = comparator_core
 MAGIC        = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core plot plots typ corners offset testmode model crossings idle logic flow check clean
+.PHONY: all layout core plot plots typ corners offset testmode model sine crossings idle logic flow check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -70,7 +70,12 @@ testmode: build/sar_ctrl.vvp layout
 # Block runs, converter model and transistor DC set at typical
 model: layout
 	$(SIM) model --corner tt
-	grep -E '^(sndr_db|agree_lsb|inl_lsb|dnl_lsb) = ' $(call RUNS,model)/tt/command.log
+	grep -E '^(sndr_db|agree_lsb|far_mismatches|inl_lsb|dnl_lsb) = ' $(call RUNS,model)/tt/command.log
+
+# Short converter sine on transistors and on the model at ss_cold
+sine: build/sar_ctrl.vvp layout
+	$(SIM) sine --corner ss_cold
+	grep -E '^(hd3_dbc|held_hd3_dbc|sndr_db|model_sndr_db|sndr_gap_db) = ' $(call RUNS,sine)/ss_cold/command.log
 
 # First conversion after 1 ms of idle, outside CI
 idle: build/sar_ctrl.vvp layout

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import codefit
 import linearity
+import residue
 import spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,10 @@ RAMP_HITS = 32
 RAMP_OVERRANGE = 1.02
 DC_LEVELS = 8
 CODES = 1024
+
+# A level whose transistor residue lies within this many LSB of a code
+# transition is a near tie, which a model error cannot be told from.
+TIE_MARGIN = 0.25
 
 FORCED_MV = (-1.0, -0.3, 0.0, 0.3, 1.0)
 FREE_MV = (-1.0, -0.3, -0.1, 0.1, 0.3, 1.0)
@@ -120,29 +125,48 @@ def read_subcircuits(text):
     return subcircuits
 
 
-def _units(subcircuits, model, nodes, trail):
-    """Yields (node a, node b, parameters) of every unit device below an
-    instance. trail holds the (name, parameters) of it and those above it."""
+def leaf_devices(subcircuits, model, nodes, trail):
+    """Yields (nodes, model, parameters) of every device below an instance
+    whose model is not a subcircuit of the netlist. trail holds the (name,
+    parameters) of the instance and those above it, and inner nodes are
+    named by their path."""
     name, parameters = trail[-1]
+    if model not in subcircuits:
+        yield nodes, model, parameters
+        return
     if {"m", "mult"} & set(parameters):
         raise ModelError(f"netlist: {name} has a multiplier, which the count does not read")
-    if model == UNIT_DEVICE:
-        yield nodes[0], nodes[1], parameters
-        return
-    if model not in subcircuits:
-        return
     ports, instances = subcircuits[model]
     if len(ports) != len(nodes):
         raise ModelError(f"netlist: {model} has {len(ports)} ports, {len(nodes)} given")
     names = dict(zip(ports, nodes))
     for inner_name, inner, inner_model, inner_parameters in instances:
         mapped = [names.get(node, ".".join([*(above for above, _ in trail), node])) for node in inner]
-        yield from _units(subcircuits, inner_model, mapped, trail + [(inner_name, inner_parameters)])
+        yield from leaf_devices(subcircuits, inner_model, mapped, trail + [(inner_name, inner_parameters)])
+
+
+def control_line(transistors, net):
+    """The control port that drives a bottom-plate net, found by walking
+    back through the inverters whose channels reach it."""
+    start, inversions = net, 0
+    while net not in LINE_PORTS:
+        gates = {gate for drain, gate, source in transistors
+                 if net in (drain, source) and gate not in FIXED_PORTS}
+        if len(gates) != 1 or inversions == 8:
+            raise ModelError(f"netlist: bottom plate {start} has no driver from a control line")
+        net = gates.pop()
+        inversions += 1
+
+    # The reset state puts every line's bottom plate at the level of its line.
+    if inversions % 2:
+        raise ModelError(f"netlist: bottom plate {start} is driven inverted from {net}")
+    return net
 
 
 def cdac_units(text):
     """Units of each control line of cdac_half, the fixed units and the
-    unit's (w, l), as the netlist connects them."""
+    unit's (w, l), as the netlist connects them. The netlist may be the
+    hierarchical schematic or a flat extraction."""
     subcircuits = read_subcircuits(text)
     if "cdac_half" not in subcircuits:
         raise ModelError("netlist: no .subckt cdac_half")
@@ -151,35 +175,35 @@ def cdac_units(text):
     if missing:
         raise ModelError(f"netlist: cdac_half has no port {missing[0]}")
 
-    on_bottom, sizes = {}, set()
+    devices = []
     for name, nodes, model, parameters in instances:
-        for node_a, node_b, size in _units(subcircuits, model, nodes, [(name, parameters)]):
-            if (node_a == "top") == (node_b == "top"):
-                raise ModelError(f"netlist: a unit below {name} has not exactly one plate on top")
-            bottom = node_b if node_a == "top" else node_a
-            on_bottom[bottom] = on_bottom.get(bottom, 0) + 1
-            sizes.add((size.get("w"), size.get("l")))
-    if len(sizes) != 1:
-        raise ModelError(f"netlist: the CDAC units differ in size: {sorted(sizes)}")
-    width, length = (float(value) for value in sizes.pop())
+        devices += leaf_devices(subcircuits, model, nodes, [(name, parameters)])
 
-    driven = {}
-    for name, nodes, model, _ in instances:
-        if model == "cdac_driver":
-            driver_ports = subcircuits["cdac_driver"][0]
-            connection = dict(zip(driver_ports, nodes))
-            if connection["bottom"] in driven:
-                raise ModelError(f"netlist: {connection['bottom']} has two drivers")
-            driven[connection["bottom"]] = connection["ctl"]
+    # Units with no plate on top are dummies.
+    on_bottom, sizes, transistors = {}, set(), []
+    for nodes, model, parameters in devices:
+        if model == UNIT_DEVICE:
+            if {"m", "mult"} & set(parameters):
+                raise ModelError("netlist: a unit has a multiplier, which the count does not read")
+            if nodes[0] == nodes[1] == "top":
+                raise ModelError("netlist: a unit has both plates on top")
+            if "top" not in nodes[:2]:
+                continue
+            bottom = nodes[1] if nodes[0] == "top" else nodes[0]
+            on_bottom[bottom] = on_bottom.get(bottom, 0) + 1
+            sizes.add((parameters.get("w"), parameters.get("l")))
+        elif "fet" in model:
+            transistors.append((nodes[0], nodes[1], nodes[2]))
+    if len(sizes) != 1:
+        raise ModelError(f"netlist: the CDAC units differ in size: {sorted(sizes, key=str)}")
+    width, length = (float(value) for value in sizes.pop())
 
     lines, fixed = dict.fromkeys(LINE_PORTS, 0), 0
     for bottom, count in on_bottom.items():
         if bottom in FIXED_PORTS:
             fixed += count
-        elif bottom in driven and driven[bottom] in lines:
-            lines[driven[bottom]] += count
         else:
-            raise ModelError(f"netlist: bottom plate {bottom} has no driver from a control line")
+            lines[control_line(transistors, bottom)] += count
     return [lines[port] for port in LINE_PORTS], fixed, (width, length)
 
 
@@ -443,50 +467,107 @@ def sampler_resistance(settings, folder):
 
 
 def top_plate_deck(settings, ports, unit):
-    reset = {"top": "top", "vref": "vref", "vdd": "vdd", "vss": "0", "ctl_0": "vdd"}
-    reset |= {port: ("vdd" if port.startswith("ctl_h") else "0") for port in LINE_PORTS[:16]}
+    """AC runs of the CDAC half as the converter loads it: the top plate's
+    capacitance with the comparator joined and apart, then with VREF as the
+    only AC source each control line's share of it, one line at VREF at a
+    time."""
+    rest = {"top": "top", "vref": "vref", "vdd": "vdd", "vss": "0"}
+    reset = {port: port.startswith("ctl_h") or port == "ctl_0" for port in LINE_PORTS}
     width, length = unit
-    deck = ["top plate: capacitance of the top plate and of one unit",
+    deck = ["top plate: capacitance of the top plate, of each control line and of one unit",
             f".include {settings['header']}",
             f".include {settings['netlist']}",
+            ".csparam supply = {vdd}",
             "vdd    vdd     0  {vdd}",
-            "vrsrc  vref    0  {vref}",
-            "* CDAC half in its reset state",
-            "xdac   " + " ".join(reset[port] for port in ports) + "  cdac_half",
-            "* switch in hold, comparator core in its reset phase with its bias",
-            "vin    vin_src 0  0.6",
-            "rin    vin_src vin 100",
-            "xsw    vin vin top vdd 0 0 vdd 0  sample_switch",
-            "xbias  vbn vdd 0  bias",
-            "vother other 0  0.6",
-            "xcore  top other 0 vbn outp outn valid vdd 0  comparator_core",
-            "iprobe 0 top  dc 0 ac 1",
-            "* one unit alone, held at ground through 1 Tohm",
-            f"xunit  unit 0  {UNIT_DEVICE}  w={width:g}  l={length:g}",
-            "runit  unit 0  1e12",
-            "iunit  0 unit  dc 0 ac 1",
-            ".control",
-            "set num_threads=1",
-            "ac lin 1 1meg 1meg",
-            "let ctop_f = -1/(2*pi*1e6*imag(v(top)))",
-            "let unit_f = -1/(2*pi*1e6*imag(v(unit)))",
-            "echo \"ctop_f = $&ctop_f\"",
-            "echo \"unit_f = $&unit_f\"",
-            ".endc",
-            ".end"]
+            "vrsrc  vref    0  dc {vref} ac 0",
+            "* CDAC half in its reset state, each line from its own source",
+            "xdac   " + " ".join(rest.get(port, port) for port in ports) + "  cdac_half"]
+    deck += [f"v{port:<6} {port:<6} 0  {'{vdd}' if reset[port] else '0'}" for port in LINE_PORTS]
+    deck += ["* switch in hold, comparator core joined and in its reset phase, with its bias",
+             "vin    vin_src 0  0.6",
+             "rin    vin_src vin 100",
+             "xsw    vin vin top vdd 0 0 vdd 0  sample_switch",
+             "xbias  vbn vdd 0  bias",
+             "vother other 0  0.6",
+             "vjoin  join  0  {vdd}",
+             "xgate  top other cmpp cmpn join vdd 0  comparator_gate",
+             "xcore  cmpp cmpn 0 vbn outp outn valid vdd 0  comparator_core",
+             "* top plate held at 0.6 V through 1 Tohm, as in a conversion",
+             "vhold  hold 0  0.6",
+             "rhold  hold top  1e12",
+             "iprobe 0 top  dc 0 ac 1",
+             "* one unit alone, held at ground through 1 Tohm",
+             f"xunit  unit 0  {UNIT_DEVICE}  w={width:g}  l={length:g}",
+             "runit  unit 0  1e12",
+             "iunit  0 unit  dc 0 ac 1",
+             ".control",
+             "set num_threads=1",
+             "ac lin 1 1meg 1meg",
+             "let ctop_f = -1/(2*pi*1e6*imag(v(top)))",
+             "let unit_f = -1/(2*pi*1e6*imag(v(unit)))",
+             "echo \"ctop_f = $&ctop_f\"",
+             "echo \"unit_f = $&unit_f\"",
+             "set ctop = \"$&ctop_f\"",
+             "alter vjoin dc = 0",
+             "ac lin 1 1meg 1meg",
+             "let apart_f = -1/(2*pi*1e6*imag(v(top)))",
+             "echo \"apart_f = $&apart_f\"",
+             "alter vjoin dc = $&supply",
+             "",
+             "* VREF alone moves the top plate by the share of every net that",
+             "* follows it, so the share with no line up is taken off each line.",
+             "* Each ac run makes a plot of its own, so the figures carried across",
+             "* are string variables. At 10 kHz the drivers' own RC is out of the",
+             "* reading.",
+             "alter iprobe acmag = 0",
+             "alter iunit acmag = 0",
+             "alter vrsrc acmag = 1"]
+    deck += [f"alter v{port} dc = 0" for port in LINE_PORTS if reset[port]]
+    deck += ["ac lin 1 10k 10k",
+             "let share = real(v(top))",
+             "set base = \"$&share\""]
+    for index, port in enumerate(LINE_PORTS):
+        deck += [f"alter v{port} dc = $&supply",
+                 "ac lin 1 10k 10k",
+                 f"let line{index} = (real(v(top)) - $base)*$ctop",
+                 f"echo \"line_farad {index} $&line{index}\"",
+                 f"alter v{port} dc = 0"]
+    deck += [".endc", ".end"]
     return "\n".join(deck) + "\n"
+
+
+def line_weights(measured, units, unit_farad):
+    """Checks each line's measured capacitance against its unit count, which
+    it may exceed by its own wiring to the top plate."""
+    for port, farad, count in zip(LINE_PORTS, measured, units):
+        if not abs(farad / unit_farad - count) < max(0.5, 0.02 * count):
+            raise ModelError(f"top_plate: {port} weighs {farad / unit_farad:.2f} units, "
+                             f"the netlist gives it {count}")
+    return measured
 
 
 def top_plate(settings, folder, ports, units):
     lines, fixed, unit = units
     text = simulate(folder, "top_plate", top_plate_deck(settings, ports, unit))
-    found = figures(text, ["ctop_f", "unit_f"], "top_plate")
-    total = sum(lines) + fixed
-    ct = total * found["unit_f"]
+    found = figures(text, ["ctop_f", "apart_f", "unit_f"], "top_plate")
+    if found["unit_f"] <= 0:
+        raise ModelError("top_plate: the unit is not positive")
+    gate = found["ctop_f"] - found["apart_f"]
+    if not 0 < gate < 0.1 * found["ctop_f"]:
+        raise ModelError(f"top_plate: the comparator adds {gate * 1e15:.1f} fF to the top plate")
+    measured = [values[0] for values in rows(text, "line_farad", len(LINE_PORTS), "top_plate")]
+    weights = line_weights(measured, lines, found["unit_f"])
+    ct = sum(weights) + fixed * found["unit_f"]
     parasitic = found["ctop_f"] - ct
-    if found["unit_f"] <= 0 or parasitic <= 0:
-        raise ModelError("top_plate: the unit or the parasitic is not positive")
-    return {"unit": found["unit_f"], "ct": ct, "parasitic": parasitic}
+    if parasitic <= 0:
+        raise ModelError("top_plate: the parasitic is not positive")
+    return {"unit": found["unit_f"], "lines": weights, "ct": ct, "parasitic": parasitic, "gate": gate}
+
+
+def full_scale(settings, cdac):
+    """Differential range: the steps divide by the whole top plate, the sample
+    by the top plate without the comparator, which joins after the hold."""
+    return 2 * settings["vref"] * cdac["ct"] / (cdac["ct"] + cdac["parasitic"] - cdac["gate"])
 
 
 # ---------------------------------------------------------------------------
@@ -503,6 +584,7 @@ def parameter_file(settings, units, cdac, table, vtc, noise, sigma):
         ("real", "UNIT_FARAD", f"{cdac['unit']:.6e}"),
         ("real", "UNIT_SIGMA", f"{sigma:.6e}"),
         ("real", "PARASITIC_FARAD", f"{cdac['parasitic']:.6e}"),
+        ("real", "GATE_FARAD", f"{cdac['gate']:.6e}"),
         ("integer", "LINES", f"{len(lines)}"),
         ("integer", "FIXED_UNITS", f"{fixed}"),
         ("integer", "RON_POINTS", f"{len(table)}"),
@@ -526,6 +608,11 @@ def parameter_file(settings, units, cdac, table, vtc, noise, sigma):
              "    case (line)"]
     text += [f"        {index:>2}:      return {count};" for index, count in enumerate(lines)]
     text += ["        default: return 0;", "    endcase", "endfunction", "",
+             "// capacitance of each control line to the top plate in F, as measured",
+             "function automatic real line_capacitance(input integer line);",
+             "    case (line)"]
+    text += [f"        {index:>2}:      return {farad:.6e};" for index, farad in enumerate(cdac["lines"])]
+    text += ["        default: return 0.0;", "    endcase", "endfunction", "",
              f"// sampler resistance in ohm, input at {RON_STEP:g} V a point from 0 V",
              "function automatic real ron_point(input integer index);",
              "    case (index)"]
@@ -543,11 +630,12 @@ def build(sources, output, include):
 
 
 def model_output(text, expected, source):
-    """(level lines, unresolved conversions) of a model run's output."""
+    """(level and residue lines, unresolved conversions) of a model run's
+    output."""
     levels, counts = [], {}
     for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "level":
+        if words and words[0] in ("level", "residue"):
             levels.append(line)
         elif len(words) == 2 and words[0] in ("conversions", "unresolved") and words[1].isdigit() \
                 and words[0] not in counts:
@@ -566,6 +654,26 @@ def run_model(folder, arguments, expected):
     if done.returncode != 0 or done.stderr.strip():
         raise ModelError(f"{source}: {(done.stderr or done.stdout).strip()[:300]}")
     return model_output(done.stdout, expected, source)
+
+
+def dc_comparison(transistor, modelled, transistor_log, model_log):
+    """Prints both codes and residues of every level and returns the number
+    of levels whose codes differ away from a transition."""
+    try:
+        real_residues = residue.parse_residues(transistor_log, len(transistor))
+        model_residues = residue.parse_residues(model_log, len(modelled))
+        for (_, code), value in [*zip(transistor, real_residues), *zip(modelled, model_residues)]:
+            residue.check_sign(code, value)
+        far = residue.far_mismatches([code for _, code in transistor], [code for _, code in modelled],
+                                     real_residues, TIE_MARGIN)
+    except residue.ResidueError as problem:
+        raise ModelError(f"dc residues: {problem}") from None
+
+    print("dc level  input V     transistors  residue    model  residue")
+    for index, ((vin, real), (_, model), real_residue, model_residue) in enumerate(
+            zip(transistor, modelled, real_residues, model_residues), start=1):
+        print(f"dc {index:<5d}  {vin:+.5f}  {real:11d}  {real_residue:+7.3f}  {model:7d}  {model_residue:+7.3f}")
+    return len(far)
 
 
 def read_record(path, count):
@@ -604,7 +712,7 @@ def bench(settings):
             parameter_file(settings, units, cdac, table, vtc, noise["vn_mv"], sigma))
         build(MODEL_SOURCES, folder / "model.vvp", [folder])
 
-        fullscale = 2 * settings["vref"] * cdac["ct"] / (cdac["ct"] + cdac["parasitic"])
+        fullscale = full_scale(settings, cdac)
         amplitude = fullscale / 2 * 10 ** (-BACKOFF_DB / 20)
         _, sine_unresolved = run_model(folder, ["+mode=sine", f"+samples={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}",
                                                 f"+amplitude={amplitude:.9f}", "+codes=sine_codes.txt"], SINE_SAMPLES)
@@ -622,11 +730,15 @@ def bench(settings):
 
     transistor = codefit.parse_levels(transistor_log, DC_LEVELS)
     (folder / "dc_levels.txt").write_text("".join(f"{vin:.6f}\n" for vin, _ in transistor))
-    model_levels, dc_unresolved = run_model(folder, ["+mode=dc", "+levels=dc_levels.txt"], DC_LEVELS + 1)
+
+    # The transient carries no device noise, so neither does the model here.
+    model_levels, dc_unresolved = run_model(folder, ["+mode=dc", "+levels=dc_levels.txt", "+noiseless"],
+                                            DC_LEVELS + 1)
     modelled = codefit.parse_levels(model_levels, DC_LEVELS)
     for (given, _), (used, _) in zip(transistor, modelled):
         if abs(given - used) > 1e-5:
             raise ModelError(f"model dc: level {used} V, {given} V expected")
+    comparison = dc_comparison(transistor, modelled, transistor_log, model_levels)
 
     try:
         sndr = spectrum.sndr(sine, SINE_CYCLES)
@@ -646,6 +758,7 @@ def bench(settings):
         ("unit_ff", cdac["unit"] * 1e15, ".3f"),
         ("ct_pf", cdac["ct"] * 1e12, ".4f"),
         ("cp_ratio", cdac["parasitic"] / cdac["ct"], ".5f"),
+        ("gate_ff", cdac["gate"] * 1e15, ".2f"),
         ("mismatch_sigma_pct", sigma * 100, ".4f"),
         ("fullscale_v", fullscale, ".4f"),
         ("sndr_db", sndr, ".2f"),
@@ -653,6 +766,7 @@ def bench(settings):
         ("inl_lsb", inl, ".4f"),
         ("unresolved", sine_unresolved + ramp_unresolved + dc_unresolved, "d"),
         ("agree_lsb", max(abs(model - real) for (_, model), (_, real) in zip(modelled, transistor)), "d"),
+        ("far_mismatches", comparison, "d"),
     ]
 
 

@@ -83,6 +83,26 @@ def distortion(samples, cycles):
     return thd, worst
 
 
+def harmonic(samples, cycles, order):
+    """Level of one harmonic against the tone, in dBc, from its folded bin."""
+    count = len(samples)
+    if count < 8 or math.gcd(cycles, count) != 1 or not 0 < cycles < count / 2:
+        raise SpectrumError(f"{cycles} cycles in {count} samples is not coherent")
+    if not all(map(math.isfinite, samples)):
+        raise SpectrumError("a sample is not finite")
+    index = folded_bin(order, cycles, count)
+    if index in (0, cycles) or 2 * index == count:
+        raise SpectrumError(f"harmonic {order} falls on DC, the tone or Nyquist")
+
+    mean = sum(samples) / count
+    centred = [value - mean for value in samples]
+    tone = bin_power(centred, cycles)
+    others = max(bin_power(centred, line) for line in range(1, count // 2 + 1) if line != cycles)
+    if tone <= others:
+        raise SpectrumError("the tone is not the largest line of the spectrum")
+    return 10 * math.log10(max(bin_power(centred, index), tone * 1e-30) / tone)
+
+
 def sndr(samples, cycles):
     """Tone power over every other line from bin 1 to Nyquist, in dB.
 

@@ -118,7 +118,15 @@ xdacn  topn  nh8 nh7 nh6 nh5 nh4 nh3 nh2 nh1  nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1  n
 * comparator
 * ---------------------------------------------------------------------------
 xbias  vbn  vdda  vssa  bias
-xcmp   topp  topn  cmp_clk  vbn  outp  outn  valid  vdda  vssa  comparator_core
+
+* The comparator's input pair joins the top plates only while CMP_EN is
+* high, a few ns after the hold edge, and leaves them before the CDAC reset.
+* Sampled with the input, its gate charge followed the source strip that
+* the higher plate had charged, and made a third harmonic of -72 dBc at
+* ss_cold (design notes, Section 1.11).
+xbjoin r_cmp_en  vssa vssa vdda vdda  join  sky130_fd_sc_hd__buf_2
+xgate  topp  topn  cmpp  cmpn  join  vdda  vssa  comparator_gate
+xcmp   cmpp  cmpn  cmp_clk  vbn  outp  outn  valid  vdda  vssa  comparator_core
 
 * The buffers are the core's own next stage and keep the bridge off its
 * output latch.

@@ -19,12 +19,16 @@ module model_tb;
     // +mode=sine    +samples=N +cycles=M +amplitude=V  differential peak
     // +mode=ramp    +samples=N +from=V +to=V           differential
     // +mode=dc      +levels=FILE                       one level a line
-    // +codes=FILE   receives INDEX CODE lines (sine and ramp)
+    // +codes=FILE   receives INDEX CODE lines (sine and ramp), and a sine
+    //               prints "residue INDEX+1 VALUE" lines
+    // +first=K      sine record starts at frame K, after K frames from reset
+    // +noiseless    no comparator or kT/C noise, as in a transistor transient
 
     string  mode;
     string  codes_path;
     string  levels_path;
     integer samples;
+    integer first;
     integer cycles;
     real    amplitude;
     real    ramp_from;
@@ -44,6 +48,10 @@ module model_tb;
 
         if (!$value$plusargs("mode=%s", mode))
             $fatal(1, "model_tb: no +mode");
+        if (!$value$plusargs("first=%d", first))
+            first = 0;
+        if (first != 0 && mode != "sine")
+            $fatal(1, "model_tb: +first is for sine runs");
 
         if (mode == "dc") begin
             if (!$value$plusargs("levels=%s", levels_path))
@@ -157,11 +165,18 @@ module model_tb;
         frame_ticks = 2 * FRAME * substeps;
         drive((mode == "sine") ? 0.0 : level_of(0));
 
+        // The controller leaves reset on the second rising edge after RST_N,
+        // so two short pulses follow the release, as in the fixture.
+        #(period / 16.0)   rst_n = 1'b1;
+        #(period / 8.0)    clk   = 1'b1;
+        #(period / 16.0)   clk   = 1'b0;
+        #(period / 8.0)    clk   = 1'b1;
+        #(period / 16.0)   clk   = 1'b0;
+        tick = $rtoi($realtime * substeps / half);
+
         forever begin
             tick = tick + 1;
             #(tick * half / substeps - $realtime);
-            if (tick == substeps / 2)
-                rst_n = 1'b1;
             if (tick % substeps == 0)
                 clk = ((tick / substeps) % 2 == 1);
 
@@ -178,24 +193,46 @@ module model_tb;
 
     integer frame;
     integer unresolved;
+    real    difference_nine;
+    real    difference_ten;
+    real    g0_step;
 
     initial begin
         frame      = 0;
         unresolved = 0;
     end
 
+    // top-plate difference at each evaluation, the last two kept
+    always @(posedge dut.cmp_clk) begin
+        difference_nine = difference_ten;
+        difference_ten  = dut.front.topp - dut.front.topn;
+    end
+
+    // Residue at decision 10 in units of the G0 step, which decision 9
+    // took on its higher side.
+    task automatic show_residue(input integer index);
+        g0_step = (d[1] ? 1.0 : -1.0) * (difference_nine - difference_ten);
+        if (g0_step <= 0.0)
+            $fatal(1, "model_tb: frame %0d has no G0 step against decision 9", frame);
+        $display("residue %0d %.6f", index, difference_ten / g0_step);
+    endtask
+
     always @(negedge clk) begin
         if (eoc) begin
             if (unres)
                 unresolved = unresolved + 1;
             if (mode == "dc") begin
-                if (frame > 0)
+                if (frame > 0) begin
                     $display("level %0d %.6f %0d", frame, level_of(frame), d);
-            end else begin
-                $fdisplay(codes_file, "%0d %0d", frame, d);
+                    show_residue(frame);
+                end
+            end else if (frame >= first) begin
+                $fdisplay(codes_file, "%0d %0d", frame - first, d);
+                if (mode == "sine")
+                    show_residue(frame - first + 1);
             end
             frame = frame + 1;
-            if (frame == samples) begin
+            if (frame == samples + first) begin
                 $display("conversions %0d", frame);
                 $display("unresolved %0d", unresolved);
                 if (mode != "dc")
@@ -207,8 +244,8 @@ module model_tb;
 
     // a count of clocks, not a time, bounds the run
     always @(posedge clk) begin
-        if (tick > frame_ticks * (samples + SPARE_FRAMES))
-            $fatal(1, "model_tb: %0d of %0d conversions", frame, samples);
+        if (tick > frame_ticks * (samples + first + SPARE_FRAMES))
+            $fatal(1, "model_tb: %0d of %0d conversions", frame, samples + first);
     end
 
 endmodule

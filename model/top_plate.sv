@@ -23,10 +23,12 @@ module top_plate #(
     localparam real BOLTZMANN = 1.380649e-23;
 
     // -----------------------------------------------------------------------
-    // Units of each control line, one mismatch draw
+    // Capacitance of each control line, one mismatch draw
     // -----------------------------------------------------------------------
     // Line 0 to 7 are H8 to H1, 8 to 15 are L8 to L1 and 16 is G0, as the
-    // ports of cdac_half. The fixed units sit on ground.
+    // ports of cdac_half. Each line takes its capacitance to the top plate
+    // as measured on the netlist, its wiring included, and a mismatch draw
+    // over its units. The fixed units sit on ground.
     //
     // UNIT_SIGMA is the relative sigma of one unit, A/sqrt(W L) with the
     // kit's MIM matching constant A = sw_mm_cmim (4.7e-3 um in sky130A
@@ -35,28 +37,35 @@ module top_plate #(
     // slightly high against the kit's widened plate.
 
     integer seed;
+    integer noisy;
     real    line_farad [0:LINES-1];
     real    fixed_farad;
     real    total_farad;
+    real    sampled_farad;
     real    step_volts [0:LINES-1];
 
+    // mean of count units, each relative to the nominal unit
     function automatic real unit_draw(input integer count);
         real sum;
+        if (count == 0)
+            return 1.0;
         sum = 0.0;
         for (int index = 0; index < count; index++)
-            sum = sum + UNIT_FARAD * (1.0 + UNIT_SIGMA * $dist_normal(seed, 0, 1000000) * 1.0e-6);
-        return sum;
+            sum = sum + 1.0 + UNIT_SIGMA * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+        return sum / count;
     endfunction
 
     initial begin
-        seed        = SEED;
-        total_farad = PARASITIC_FARAD;
+        seed          = SEED;
+        noisy         = !$test$plusargs("noiseless");
+        total_farad   = PARASITIC_FARAD;
         for (int line = 0; line < LINES; line++) begin
-            line_farad[line] = unit_draw(line_units(line));
+            line_farad[line] = line_capacitance(line) * unit_draw(line_units(line));
             total_farad      = total_farad + line_farad[line];
         end
-        fixed_farad = unit_draw(FIXED_UNITS);
-        total_farad = total_farad + fixed_farad;
+        fixed_farad   = FIXED_UNITS * UNIT_FARAD * unit_draw(FIXED_UNITS);
+        total_farad   = total_farad + fixed_farad;
+        sampled_farad = total_farad - GATE_FARAD;
         for (int line = 0; line < LINES; line++)
             step_volts[line] = VREF * line_farad[line] / total_farad;
     end
@@ -98,7 +107,7 @@ module top_plate #(
 
     task automatic settle;
         real tau;
-        tau   = (SOURCE_OHM + ron(source)) * total_farad * 1.0e9;
+        tau   = (SOURCE_OHM + ron(source)) * sampled_farad * 1.0e9;
         plate = source + (plate - source) * $exp(-($realtime - last) / tau);
         last  = $realtime;
         top   = plate;
@@ -135,10 +144,14 @@ module top_plate #(
         bottom_held = {{8{1'b1}}, {8{1'b0}}, 1'b1};
     end
 
+    // The comparator's input joins the plate only after the hold, with the
+    // charge it kept at the common level since the last conversion, so the
+    // sample takes the plate without it and the steps the whole plate.
     always @(negedge tracking) begin
         settle();
-        held        = plate + $sqrt(BOLTZMANN * TEMP_KELVIN / total_farad)
-                              * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+        held        = plate + noisy * $sqrt(BOLTZMANN * TEMP_KELVIN / sampled_farad)
+                                      * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+        held        = VREF / 2.0 + (held - VREF / 2.0) * sampled_farad / total_farad;
         bottom_held = bottom;
         top         = held;
     end

@@ -3,8 +3,10 @@
 // ---------------------------------------------------------------------------
 // Copied from the file that the model bench wrote at tt (signoff sim of
 // 2026-12-25, extracted core), with the unit mismatch set to 0 so that every
-// input has one expected code. VTC_GAIN in ns/V, times in ns, the rest in SI
-// units.
+// input has one expected code. Each line's capacitance is its unit count
+// times the unit, as the schematic CDAC gives it, and the comparator's share
+// of the top plate is left at 0. VTC_GAIN in ns/V, times in ns, the rest in
+// SI units.
 
 localparam real    VREF            = 1.2;
 localparam real    FCLK            = 2800000;
@@ -13,6 +15,7 @@ localparam real    SOURCE_OHM      = 100;
 localparam real    UNIT_FARAD      = 1.984500e-14;
 localparam real    UNIT_SIGMA      = 0.0;
 localparam real    PARASITIC_FARAD = 2.048600e-13;
+localparam real    GATE_FARAD      = 0.0;
 localparam integer LINES           = 17;
 localparam integer FIXED_UNITS     = 1;
 localparam integer RON_POINTS      = 25;
@@ -48,6 +51,30 @@ function automatic integer line_units(input integer line);
         15:      return 1;
         16:      return 1;
         default: return 0;
+    endcase
+endfunction
+
+// capacitance of each control line to the top plate in F, as measured
+function automatic real line_capacitance(input integer line);
+    case (line)
+         0:      return 2.540160e-12;
+         1:      return 1.270080e-12;
+         2:      return 6.350400e-13;
+         3:      return 3.175200e-13;
+         4:      return 1.587600e-13;
+         5:      return 7.938000e-14;
+         6:      return 3.969000e-14;
+         7:      return 1.984500e-14;
+         8:      return 2.540160e-12;
+         9:      return 1.270080e-12;
+        10:      return 6.350400e-13;
+        11:      return 3.175200e-13;
+        12:      return 1.587600e-13;
+        13:      return 7.938000e-14;
+        14:      return 3.969000e-14;
+        15:      return 1.984500e-14;
+        16:      return 1.984500e-14;
+        default: return 0.0;
     endcase
 endfunction
 

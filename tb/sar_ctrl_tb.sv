@@ -106,7 +106,9 @@ module sar_ctrl_tb;
     `include "model_params.svh"
 
     localparam real COMMON = 0.6;
-    localparam real LSB    = VREF * UNIT_FARAD / (512.0 * UNIT_FARAD + PARASITIC_FARAD);
+    // The comparator joins the top plate after the hold, so the input sees
+    // the plate without it.
+    localparam real LSB    = VREF * UNIT_FARAD / (512.0 * UNIT_FARAD + PARASITIC_FARAD - GATE_FARAD);
 
     real x_signal;
     real x_test [0:63];

@@ -1,8 +1,11 @@
 # ---------------------------------------------------------------------------
 # test_model.py  tests of the model bench's readers and fits
 # ---------------------------------------------------------------------------
+import contextlib
+import io
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -10,6 +13,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
+import codefit  # noqa: E402
 import model  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -69,6 +73,87 @@ class Netlist(unittest.TestCase):
             model.cdac_units(cdac_text((".subckt cdac_half", ".subckt cdac_whole")))
 
 
+class FlatNetlist(unittest.TestCase):
+    # H8 to H1, L8 to L1 and G0 of the hand-written flat case
+    REDUCED = [4, 2, 1, 1, 1, 1, 1, 1] * 2 + [1]
+
+    def flat_text(self, *changes):
+        with open(os.path.join(CASES, "cdac_half_flat.spice"), encoding="utf-8") as handle:
+            text = handle.read()
+        for old, new in changes:
+            if old not in text:
+                raise AssertionError(f"{old!r} is not in cdac_half_flat.spice")
+            text = text.replace(old, new)
+        return text
+
+    def test_lines_by_driver(self):
+        lines, fixed, unit = model.cdac_units(self.flat_text())
+        self.assertEqual(lines, self.REDUCED)
+        self.assertEqual(fixed, 1)
+        self.assertEqual(unit, (3.0, 3.0))
+
+    def test_misleading_net_name(self):
+        # bottom_h7 belongs to L7, so moving a unit onto it adds to L7
+        lines, _, _ = model.cdac_units(self.flat_text(
+            ("X12 top bottom_h6 ", "X12 top bottom_h7 ")))
+        self.assertEqual(lines[1], 2)
+        self.assertEqual(lines[9], 3)
+        self.assertEqual(lines[2], 0)
+
+    def test_dummies_left_out(self):
+        lines, fixed, _ = model.cdac_units(self.flat_text(
+            ("X26 vss vss sky130_fd_pr__cap_mim_m3_1 l=3 w=3", "X26 vss vss sky130_fd_pr__cap_mim_m3_1 l=4 w=4")))
+        self.assertEqual((sum(lines), fixed), (sum(self.REDUCED), 1))
+
+    def test_single_inverter_fails(self):
+        text = self.flat_text(("X49 bottom_h6 xdh6_ctl_b vss", "X49 bottom_h6 ctl_h6 vss"),
+                              ("X50 bottom_h6 xdh6_ctl_b vref", "X50 bottom_h6 ctl_h6 vref"))
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(text)
+
+    def test_two_drivers_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(self.flat_text(("X61 bottom_l5 xdl5_ctl_b", "X61 bottom_l5 xdl4_ctl_b")))
+
+    def test_undriven_unit_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(self.flat_text(("X24 top bottom_0 ", "X24 top a_12_n40# ")))
+
+    def test_schematic_and_flat_agree_in_form(self):
+        schematic = model.cdac_units(cdac_text())
+        flat = model.cdac_units(self.flat_text())
+        self.assertEqual(len(schematic[0]), len(flat[0]))
+        self.assertEqual(schematic[2], flat[2])
+
+
+class Weights(unittest.TestCase):
+    UNIT = 20e-15
+    COUNTS = GROUPS + GROUPS + [1]
+
+    def test_wiring_accepted(self):
+        measured = [count * self.UNIT for count in self.COUNTS]
+        measured[0] += 1.5 * self.UNIT
+        measured[16] += 0.3 * self.UNIT
+        self.assertEqual(model.line_weights(measured, self.COUNTS, self.UNIT), measured)
+
+    def test_doubled_line_fails(self):
+        measured = [count * self.UNIT for count in self.COUNTS]
+        measured[7] *= 2
+        with self.assertRaises(model.ModelError):
+            model.line_weights(measured, self.COUNTS, self.UNIT)
+
+    def test_short_group_fails(self):
+        measured = [count * self.UNIT for count in self.COUNTS]
+        measured[9] = 32 * self.UNIT
+        with self.assertRaises(model.ModelError):
+            model.line_weights(measured, self.COUNTS, self.UNIT)
+
+    def test_full_scale(self):
+        # the sample sees 10.0 + 0.3 pF, the steps 10.0 + 0.3 + 0.1 pF
+        cdac = {"ct": 10e-12, "parasitic": 0.4e-12, "gate": 0.1e-12}
+        self.assertAlmostEqual(model.full_scale({"vref": 1.2}, cdac), 2.4 * 10 / 10.3, places=9)
+
+
 class Logs(unittest.TestCase):
     def test_figures(self):
         found = model.figures("noise\ntd_ns = 19.76\nvn_mv = 0.1678\n", ["td_ns", "vn_mv"], "noise")
@@ -109,8 +194,8 @@ class Logs(unittest.TestCase):
             model.check_log("vtc", "Circuit: vtc\n", 1)
 
     def test_model_output(self):
-        text = "level 1 -1.140000 15\nconversions 9\nunresolved 2\n"
-        self.assertEqual(model.model_output(text, 9, "dc"), ("level 1 -1.140000 15", 2))
+        text = "level 1 -1.140000 15\nresidue 1 -0.412000\nconversions 9\nunresolved 2\n"
+        self.assertEqual(model.model_output(text, 9, "dc"), ("level 1 -1.140000 15\nresidue 1 -0.412000", 2))
 
     def test_unparsed_model_line_fails(self):
         with self.assertRaises(model.ModelError):
@@ -119,6 +204,43 @@ class Logs(unittest.TestCase):
     def test_short_model_run_fails(self):
         with self.assertRaises(model.ModelError):
             model.model_output("conversions 8\nunresolved 0\n", 9, "dc")
+
+
+class DcComparison(unittest.TestCase):
+    def setUp(self):
+        with open(os.path.join(CASES, "adc_dc_residue.log"), encoding="utf-8") as handle:
+            self.log = handle.read()
+        self.transistor = codefit.parse_levels(self.log, 8)
+
+    def model_log(self, changes):
+        """The transistor log with (level, code, residue) changed."""
+        text = self.log
+        for level, code, value in changes:
+            vin, old_code = self.transistor[level - 1]
+            text = text.replace(f"level {level} {vin:g} {old_code}\n", f"level {level} {vin:g} {code}\n")
+            text = re.sub(rf"(?m)^residue {level} \S+$", f"residue {level} {value}", text)
+        return text
+
+    def compare(self, changes):
+        text = self.model_log(changes)
+        with contextlib.redirect_stdout(io.StringIO()):
+            return model.dc_comparison(self.transistor, codefit.parse_levels(text, 8), self.log, text)
+
+    def test_equal_codes(self):
+        self.assertEqual(self.compare([]), 0)
+
+    def test_near_ties_excused(self):
+        # level 8 lies 0.095 LSB and level 7 0.058 LSB from a transition
+        self.assertEqual(self.compare([(8, 550, -0.1), (7, 460, -0.95)]), 0)
+
+    def test_far_levels_counted(self):
+        # level 1 lies 0.28 LSB and level 4 0.26 LSB from a transition
+        self.assertEqual(self.compare([(1, 17, 0.3)]), 1)
+        self.assertEqual(self.compare([(1, 17, 0.3), (4, 845, 0.5)]), 2)
+
+    def test_residue_against_code_fails(self):
+        with self.assertRaises(model.ModelError):
+            self.compare([(2, 998, 0.4)])
 
 
 class Fits(unittest.TestCase):

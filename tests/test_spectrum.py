@@ -104,6 +104,44 @@ class SignalToNoise(unittest.TestCase):
             spectrum.sndr([0.25] * COUNT, CYCLES)
 
 
+class ThirdHarmonic(unittest.TestCase):
+    # 16 samples of 7 cycles, the converter sine's record, folds the third
+    # harmonic to bin 5.
+    def test_known_harmonic(self):
+        samples = tone([(3, 1e-3)], count=16, cycles=7)
+        self.assertAlmostEqual(spectrum.harmonic(samples, 7, 3), -60.0, places=6)
+
+    def test_both_signs(self):
+        for amplitude in (2.5e-4, -2.5e-4):
+            samples = tone([(3, amplitude)], count=16, cycles=7)
+            self.assertAlmostEqual(spectrum.harmonic(samples, 7, 3), -72.04, places=2)
+
+    def test_doubled_harmonic(self):
+        samples = tone([(3, 5e-4)], count=32, cycles=15)
+        self.assertAlmostEqual(spectrum.harmonic(samples, 15, 3), -66.02, places=2)
+
+    def test_other_harmonics_left_out(self):
+        samples = tone([(2, 1e-2), (3, 1e-4), (5, 1e-2)], count=16, cycles=7)
+        self.assertAlmostEqual(spectrum.harmonic(samples, 7, 3), -80.0, places=6)
+
+    def test_harmonic_on_the_tone_fails(self):
+        # in 16 samples of 7 cycles, harmonic 15 folds onto the tone and 8 onto Nyquist
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.harmonic(tone(count=16, cycles=7), 7, 15)
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.harmonic(tone(count=16, cycles=7), 7, 8)
+
+    def test_incoherent_record_fails(self):
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.harmonic(tone(count=16, cycles=6), 6, 3)
+
+    def test_garbled_record_fails(self):
+        samples = tone(count=16, cycles=7)
+        samples[5] = float("nan")
+        with self.assertRaises(spectrum.SpectrumError):
+            spectrum.harmonic(samples, 7, 3)
+
+
 class BadInput(unittest.TestCase):
     def test_garbled_line_fails(self):
         result = subprocess.run([sys.executable, SCRIPT, "3", "1",
