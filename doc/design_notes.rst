@@ -118,6 +118,57 @@ halves their junction load on the top plate. The figure now reads 0.02467
 there, with the switch resistance unchanged (switch and cdac_step, make
 crossings after the change).
 
+1.11 Comparator input charge and conversion distortion
+------------------------------------------------------
+
+A 16-frame sine of 7 cycles (87.5 kHz) at 1.05 V differential peak through
+the whole converter read a third harmonic of -71.8 dBc at ss_cold as code
+plus residue, while the same frames' held samples, read 30 ns after the hold
+edge, read -77.1 dBc. The distortion came from the conversion, not from
+tracking. The comparator's input devices share a source strip that floats
+while the comparator resets, and the higher top plate charges it through its
+own device. The gate charge sampled with the input therefore followed a
+nonlinear function of both plates and of the previous sample. The runs that
+isolated it are listed below (converter sine at ss_cold with gear, extracted
+core, schematic switch, CDAC and bias, direct ngspice runs of the bench deck
+of 2026-12-25, one thread each).
+
+=====================================================  ==========  ==========  ==========
+Run                                                    HD3 (dBc)   HD5 (dBc)   Held HD3
+=====================================================  ==========  ==========  ==========
+as built, default reltol (8.5 CPU min)                 -71.77      -72.28      -77.05
+as built, reltol = 1e-4 (13.9 CPU min)                 -72.15      -72.66
+tracking bench on the same record, no conversion                               -77.93
+select TGs on only while tracking                      -71.67      -72.70      -77.06
+source strip grounded until 100 ns into tracking       -64.18      -75.63      -76.32
+source strip grounded throughout                       -77.27      -73.99      -75.86
+comparator inputs away from the plates outside the     -77.35      -86.79      -79.30
+conversion, ideal switches
+source strip at vdd outside the conversion             -74.81      -74.64      -76.57
+comparator clocked in the tracking clocks past the     -73.62      -72.15
+hold, kit delay cells (13.2 CPU min)
+comparator_gate block, as now built                    -76.14      -75.12      -77.70
+=====================================================  ==========  ==========  ==========
+
+The gear and trapezoidal codes of this converter were the same in the
+review's run, so the method was not run again. The sampling gate falls within
+0.5 ns of the sample edge at ss_cold (tracking deck, ss_cold, saved gate
+node), and the hold instant was not the source. A source strip at vdd in
+every reset phase broke the agreement of decision 10 with the residue, so
+that variant was dropped.
+
+The comparator_gate block now joins the comparator's inputs to the top
+plates only while CMP_EN is high. Its series gates close a few ns after the
+hold edge, through a weak pull-up (7.5 ns at ss_cold, 3.3 ns at ff_hot,
+transient of the block alone), and its shunt joins the two inputs while they
+are apart, so leakage can move their common level only. The sample then
+leaves out the comparator's gate, which joins with the charge it kept at the
+common level, and the range grows by the gate's share of the top plate
+(64 fF of 12.24 pF at ss_cold, model bench of 2026-12-25). The sine bench
+reads -77.69 dBc at ss_cold (sine, ss_cold, extracted core, signoff sim of
+2026-12-25). cdac_step and tracking still load the top plate with the core
+directly, so their figures stay on the safe side.
+
 2. Controller and co-simulation
 ===============================
 
@@ -305,6 +356,31 @@ which signoff ran two at a time after the spec check, and took 749 s of the
 41.2 minute CI run of 2026-12-25 on commit 6c322c1. The fault now aims at a
 model DNL row at tt, one model run, and took 451 s in the next CI run.
 
+3.16 Residue at the last decision
+---------------------------------
+
+adc_dc and adc_sine print the top-plate difference 2 ns before decision 10
+on lines of their own (``residue INDEX VALUE``), so that the code fit's
+strict parse of the level lines is unchanged. The unit is the G0 step, taken
+as the mean over the levels of the difference between decisions 9 and 10
+with the sign of decision 9. Decision k steps the CDAC by 256 to 1 LSB
+against its residue, so r10 = x - (code - d0) + 511 for an input x in LSB
+about midscale. Within one code r10 covers (0, 1] when d0 is 1 and (-1, 0]
+when it is 0. A code changes where r10 crosses 0 (decision 10 flips) or where
+it wraps from +1 to -1 (an earlier decision flips), so a level lies
+min(|r10|, |1 - |r10||) from its nearest transition. The ss_cold run of the
+eight levels before the comparator_gate block read residues of -0.28 and
++0.095 LSB at levels 1 and 8 (adc_dc, ss_cold, extracted core, signoff sim
+of 2026-12-25), where the review had seen single-code differences.
+
+3.17 Kit delay cell that does not simulate at ss
+-------------------------------------------------
+
+sky130_fd_sc_hd__dlygate4sd3_1 stops ngspice at ss with a BSIM4 parameter
+check (Dsub negative on its long pfet_01v8_hvt). clkdlybuf4s50_1 simulates
+at every corner and gives 0.6 to 0.7 ns at ss_cold (ngspice run of the cell
+alone, 2026-12-25).
+
 4. Layout
 =========
 
@@ -424,3 +500,64 @@ and the comparator noise is 0.17 mV. The bench now accepts either code where
 the input lies within four noise sigmas and the offset of a transition, and
 an exact code elsewhere.
 
+6.7 Model frames two clocks late
+--------------------------------
+
+The model's testbench released reset on its first tick and gave the
+controller no early clock pulses, so its frame k held the sample at
+(14k + 5) tclk against (14k + 3) tclk in the transistor fixture. A DC level
+cannot see this, but a sine sampled two clocks late is another record. The
+testbench now gives the fixture's release and two short pulses before cycle
+0.
+
+6.8 Model DC set with its noise on
+----------------------------------
+
+The model's DC set drew comparator and kT/C noise while the transient has
+none, so a level near a transition could read either code. The DC set now
+runs with +noiseless, the model prints its residue at decision 10 as the
+transistor bench does, and a code difference counts against the model only
+where the transistor residue lies more than 0.25 LSB from a transition. At
+ss_cold all eight codes agree (model, ss_cold, extracted core, signoff sim of
+2026-12-25).
+
+6.9 Line weights from the netlist
+---------------------------------
+
+The model took each control line's capacitance as its unit count times one
+unit, so wiring between a bottom line and the top plate in a drawn CDAC would
+have landed in Cp. The model bench now measures each line's share of the top
+plate with VREF as the only AC source, one line at VREF at a time, less the
+share with every line down, and keeps the unit counts as a cross-check.
+Every ac run makes a plot of its own, so the values carried between runs are
+string variables. At 1 MHz the G8 drivers' own RC lowered G8 by 0.08%, so the
+line runs use 10 kHz. The unit counts are read from the hierarchical
+schematic or from a flat extraction, where each bottom net is traced back
+through its driver inverters to its control line.
+
+6.10 Model SNDR against the transistors on the short sine
+----------------------------------------------------------
+
+The model_sine_agreement row is not met. On the 16-frame record at ss_cold
+the model's codes differ from the transistors' in three samples, each within
+0.25 LSB of a transition, and the transistors' code plus residue runs about
+0.3 LSB below the model's at the positive peak and 0.3 LSB above it at the
+negative peak, which is a gain 0.06% lower. The DC set shows the same pattern
+(model, ss_cold, 2026-12-25). Three attempts are recorded below, each read on
+the same transistor record (sine, ss_cold, extracted core, 2026-12-25).
+
+1. The comparator's input joins the model's plate after the hold with the
+   charge it kept at the common level, and its capacitance comes from the
+   top-plate AC run with the comparator joined and apart. Gap 0.82 dB
+   (transistors 62.00 dB, model 61.17 dB).
+2. A plate error table from a block run per side (track, hold, one return
+   step to the common level, the comparator in reset) added at the hold.
+   The table runs the other way, 0.4 mV higher per side at the top of the
+   range, and the gap grew to 2.12 dB. It was dropped.
+3. The same table from a differential block run, both plates and the
+   comparator between them, with one evaluation after the return. Still the
+   other way (0.49 mV differential at +1 V), gap 2.26 dB. It was dropped.
+
+The static block runs do not show the gain that the conversion loses, so the
+loss comes from the ten evaluations and their steps, which a block run of a
+few steps does not reproduce.

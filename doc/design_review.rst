@@ -489,3 +489,37 @@ crossing.
      - 0.0245
      - 0.0247
      - 0.0174
+
+6. Findings on the converter as built
+=====================================
+
+Two findings of the review of the built specification bear on the model and
+on distortion through the conversion. They are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - model_agreement sat at 1 LSB at every corner, and nothing told a
+       near tie from a model error.
+     - minor
+     - adc_dc prints the residue at decision 10. The model runs its DC set
+       without noise, prints its own residues, and a code difference counts
+       only more than 0.25 LSB from a transition (design notes, Section
+       3.16).
+     - model_far_agreement at every corner
+   * - R26
+     - A near-Nyquist sine read a third harmonic of -65.2 dBc at ss_cold on
+       codes, and no bench read distortion through the conversion.
+     - serious
+     - The comparator's input pair joins the top plates only while
+       converting (comparator_gate), since its gate charge, set by the
+       floating source strip, made -72 dBc (design notes, Section 1.11).
+     - conversion_distortion and model_sine_agreement at ss_cold, the
+       latter pending (design notes, Section 6.10)

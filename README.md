@@ -153,7 +153,8 @@ The make targets are listed below.
 | offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 33 |
 | core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | about 1 |
 | testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 21 |
-| model | the model bench at tt: sndr_db, agree_lsb, inl_lsb and dnl_lsb, with the block figures behind them | 6 |
+| model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb and dnl_lsb, with the block figures behind them | 7.6 |
+| sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 10.6 |
 | flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 2.5 |
 | layout, plot | draws the core, renders doc/comparator_core_layout.png | under 0.5 |
 | plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs; needs matplotlib | 2 and the runs it reads |
@@ -161,7 +162,7 @@ The make targets are listed below.
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI | 75 |
 | logic, check | the controller bench around the model in Icarus; check adds the unit tests | under 0.5 |
 
-The CPU minutes of typ, model and flow are from their signoff sim runs of
+The CPU minutes of typ, model, sine and flow are from their signoff sim runs of
 2026-12-25, idle from its run of that day, and the others from the run
 times of the CI run of 2026-12-25 (Section 5), one ngspice thread a run.
 
