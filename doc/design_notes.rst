@@ -167,7 +167,13 @@ common level, and the range grows by the gate's share of the top plate
 (64 fF of 12.24 pF at ss_cold, model bench of 2026-12-25). The sine bench
 reads -77.69 dBc at ss_cold (sine, ss_cold, extracted core, signoff sim of
 2026-12-25). cdac_step and tracking still load the top plate with the core
-directly, so their figures stay on the safe side.
+directly, so their figures stay on the safe side. With the block, fullscale
+at ff_hot reads codes 7 and 1017 against 2 and 1021 before, and powerup at tt
+a first difference of 0 LSB (fullscale and powerup, signoff sim of
+2026-12-25). testmode at tt reads 0 and 0.25 mV for its two samples against
+0 and 0 before (testmode, tt, signoff sim of 2026-12-25). The transistor DC sets of the model bench read no unresolved
+decision, a slowest VALID of 30.5, 128.5 and 15.3 ns and a power of 8.29 uW
+at tt (model, tt, ss_cold and ff_hot, signoff sim of 2026-12-25).
 
 2. Controller and co-simulation
 ===============================
