@@ -48,27 +48,78 @@ save v(vdd) v(vss) v(vin) v(vtest) v(top) v(sel_in) v(sel_test) v(sample)
 +    v(xdut.mid) v(xdut.gate) v(xdut.boost_top) v(xdut.boost_bot)
 +    v(xdut.stack) v(xdut.pass_gate) v(xdut.sel_in_b) v(xdut.sel_test_b)
 +    v(xdut.sample_b) v(xdut.sel_in_on) v(xdut.sel_test_on)
++    v(xdut.sel_in_late_b) v(xdut.sel_in_late) v(xdut.sel_in_nand_stack)
++    v(xdut.sel_in_nor_stack) v(xdut.sel_in_on_hold) v(xdut.sel_in_on_hold_b)
++    v(xdut.sel_in_off_hold) v(xdut.sel_in_off_hold_b)
++    v(xdut.sel_test_late_b) v(xdut.sel_test_late) v(xdut.sel_test_nand_stack)
++    v(xdut.sel_test_nor_stack) v(xdut.sel_test_on_hold) v(xdut.sel_test_on_hold_b)
++    v(xdut.sel_test_off_hold) v(xdut.sel_test_off_hold_b)
+* At this 0.2 ns bound the figures follow the step pattern by a few mV, so
+* two drawings are compared with a 0.02 ns bound.
 tran 0.1n 11.5u 0 0.2n
 
-* terminals of every device of the switch, drain gate source
+* device, drain, gate and source of every thin-oxide device of the switch
 * The fingers of one device share its terminals, so the first stands for
 * all, and xmn2 and xmp2 share every terminal with xmn1 and xmp1.
-set thin_devices = ( xisel.xmn1 xisel.xmp1 xisel2.xmn1 xisel2.xmp1
-+                    xitest.xmn1 xitest.xmp1 xitest2.xmn1 xitest2.xmp1
-+                    xisamp.xmn xisamp.xmp xmsn1 xmsp1 xmtn1 xmtp1
-+                    xmn1 xmp1 xmbc xmgc xmbi )
-set thin_drains  = ( xdut.sel_in_b xdut.sel_in_b xdut.sel_in_on xdut.sel_in_on
-+                    xdut.sel_test_b xdut.sel_test_b xdut.sel_test_on xdut.sel_test_on
-+                    xdut.sample_b xdut.sample_b vin vin vtest vtest
-+                    xdut.mid xdut.mid xdut.boost_bot xdut.stack xdut.mid )
-set thin_gates   = ( sel_in sel_in xdut.sel_in_b xdut.sel_in_b
-+                    sel_test sel_test xdut.sel_test_b xdut.sel_test_b
-+                    sample sample xdut.sel_in_on xdut.sel_in_b xdut.sel_test_on xdut.sel_test_b
-+                    xdut.gate xdut.sample_b xdut.sample_b xdut.sample_b xdut.gate )
-set thin_sources = ( vss vdd vss vdd
-+                    vss vdd vss vdd
-+                    vss vdd xdut.mid xdut.mid xdut.mid xdut.mid
-+                    top top vss vss xdut.boost_bot )
+set thin = ( xdin.xme1n    xdut.sel_in_b             sel_in                    vss
++            xdin.xme1p    xdut.sel_in_b             sel_in                    vdd
++            xdin.xme2n    xdut.sel_in_on            xdut.sel_in_b             vss
++            xdin.xme2p    xdut.sel_in_on            xdut.sel_in_b             vdd
++            xdin.xmd1n    xdut.sel_in_late_b        xdut.sel_in_on            vss
++            xdin.xmd1p    xdut.sel_in_late_b        xdut.sel_in_on            vdd
++            xdin.xmd2n    xdut.sel_in_late          xdut.sel_in_late_b        vss
++            xdin.xmd2p    xdut.sel_in_late          xdut.sel_in_late_b        vdd
++            xdin.xmna1    xdut.sel_in_on_hold_b     sel_in                    xdut.sel_in_nand_stack
++            xdin.xmna2    xdut.sel_in_nand_stack    xdut.sel_in_late          vss
++            xdin.xmnp1    xdut.sel_in_on_hold_b     sel_in                    vdd
++            xdin.xmnp2    xdut.sel_in_on_hold_b     xdut.sel_in_late          vdd
++            xdin.xmra1    xdut.sel_in_off_hold      sel_in                    vss
++            xdin.xmra2    xdut.sel_in_off_hold      xdut.sel_in_late          vss
++            xdin.xmrp1    xdut.sel_in_off_hold      sel_in                    xdut.sel_in_nor_stack
++            xdin.xmrp2    xdut.sel_in_nor_stack     xdut.sel_in_late          vdd
++            xdin.xmhn     xdut.sel_in_on_hold       xdut.sel_in_on_hold_b     vss
++            xdin.xmhp     xdut.sel_in_on_hold       xdut.sel_in_on_hold_b     vdd
++            xdin.xmfn     xdut.sel_in_off_hold_b    xdut.sel_in_off_hold      vss
++            xdin.xmfp     xdut.sel_in_off_hold_b    xdut.sel_in_off_hold      vdd
++            xdin.xmbn1    xdut.sel_in_b             xdut.sel_in_on_hold       vss
++            xdin.xmbp1    xdut.sel_in_b             xdut.sel_in_off_hold_b    vdd
++            xdin.xmon1    xdut.sel_in_on            xdut.sel_in_off_hold      vss
++            xdin.xmop1    xdut.sel_in_on            xdut.sel_in_on_hold_b     vdd
++            xdtest.xme1n  xdut.sel_test_b           sel_test                  vss
++            xdtest.xme1p  xdut.sel_test_b           sel_test                  vdd
++            xdtest.xme2n  xdut.sel_test_on          xdut.sel_test_b           vss
++            xdtest.xme2p  xdut.sel_test_on          xdut.sel_test_b           vdd
++            xdtest.xmd1n  xdut.sel_test_late_b      xdut.sel_test_on          vss
++            xdtest.xmd1p  xdut.sel_test_late_b      xdut.sel_test_on          vdd
++            xdtest.xmd2n  xdut.sel_test_late        xdut.sel_test_late_b      vss
++            xdtest.xmd2p  xdut.sel_test_late        xdut.sel_test_late_b      vdd
++            xdtest.xmna1  xdut.sel_test_on_hold_b   sel_test                  xdut.sel_test_nand_stack
++            xdtest.xmna2  xdut.sel_test_nand_stack  xdut.sel_test_late        vss
++            xdtest.xmnp1  xdut.sel_test_on_hold_b   sel_test                  vdd
++            xdtest.xmnp2  xdut.sel_test_on_hold_b   xdut.sel_test_late        vdd
++            xdtest.xmra1  xdut.sel_test_off_hold    sel_test                  vss
++            xdtest.xmra2  xdut.sel_test_off_hold    xdut.sel_test_late        vss
++            xdtest.xmrp1  xdut.sel_test_off_hold    sel_test                  xdut.sel_test_nor_stack
++            xdtest.xmrp2  xdut.sel_test_nor_stack   xdut.sel_test_late        vdd
++            xdtest.xmhn   xdut.sel_test_on_hold     xdut.sel_test_on_hold_b   vss
++            xdtest.xmhp   xdut.sel_test_on_hold     xdut.sel_test_on_hold_b   vdd
++            xdtest.xmfn   xdut.sel_test_off_hold_b  xdut.sel_test_off_hold    vss
++            xdtest.xmfp   xdut.sel_test_off_hold_b  xdut.sel_test_off_hold    vdd
++            xdtest.xmbn1  xdut.sel_test_b           xdut.sel_test_on_hold     vss
++            xdtest.xmbp1  xdut.sel_test_b           xdut.sel_test_off_hold_b  vdd
++            xdtest.xmon1  xdut.sel_test_on          xdut.sel_test_off_hold    vss
++            xdtest.xmop1  xdut.sel_test_on          xdut.sel_test_on_hold_b   vdd
++            xisamp.xmn    xdut.sample_b             sample                    vss
++            xisamp.xmp    xdut.sample_b             sample                    vdd
++            xmsn1         vin                       xdut.sel_in_on            xdut.mid
++            xmsp1         vin                       xdut.sel_in_b             xdut.mid
++            xmtn1         vtest                     xdut.sel_test_on          xdut.mid
++            xmtp1         vtest                     xdut.sel_test_b           xdut.mid
++            xmn1          xdut.mid                  xdut.gate                 top
++            xmp1          xdut.mid                  xdut.sample_b             top
++            xmbc          xdut.boost_bot            xdut.sample_b             vss
++            xmgc          xdut.stack                xdut.sample_b             vss
++            xmbi          xdut.mid                  xdut.gate                 xdut.boost_bot )
 
 set thick_devices = ( xmtc xmgs xmpd xmpu xmbg )
 set thick_drains  = ( xdut.boost_top xdut.gate xdut.pass_gate vdd xdut.boost_top )
@@ -80,11 +131,17 @@ let vds_max = 0
 let vgc_max = 0
 set vds_device = none
 set vgc_device = none
+let entries = $#thin
 let k = 1
-foreach device $thin_devices
-  set drain  = $thin_drains[$&k]
-  set gate   = $thin_gates[$&k]
-  set source = $thin_sources[$&k]
+let thin_count = 0
+while k < entries
+  let kd = k + 1
+  let kg = k + 2
+  let ks = k + 3
+  set device = $thin[$&k]
+  set drain  = $thin[$&kd]
+  set gate   = $thin[$&kg]
+  set source = $thin[$&ks]
   let vds = vecmax(abs(v($drain) - v($source)))
   let vgs = vecmax(abs(v($gate) - v($source)))
   let vgd = vecmax(abs(v($gate) - v($drain)))
@@ -100,9 +157,9 @@ foreach device $thin_devices
     let vgc_max = vgc
     set vgc_device = $device
   end
-  let k = k + 1
+  let thin_count = thin_count + 1
+  let k = k + 4
 end
-let thin_count = k - 1
 
 * largest terminal voltage of the thick-oxide devices
 let thick_max = 0
@@ -130,7 +187,7 @@ foreach device $thick_devices
 end
 let thick_count = k - 1
 
-if thin_count = 19 & thick_count = 5 & length(v(top)) > 1000
+if entries = 4*59 & thin_count = 59 & thick_count = 5 & length(v(top)) > 1000
   echo "vds_max_v = $&vds_max"
   echo "vgc_max_v = $&vgc_max"
   echo "largest thin-oxide drain-source voltage in $vds_device"

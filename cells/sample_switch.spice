@@ -9,33 +9,94 @@ xmn   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58 
 xmp   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 .ends switch_inverter
 
-* The select gates couple every fast move of mid into their drivers, so the
-* drivers must hold them near the rails. The pfet is l=0.25 because at
-* l=0.15 it leaks 34 nA/um at ff_hot, 2.7 uA a switch in hold. Its width
-* keeps the pull-up of l=0.15 and 32 um at ss_cold. The nfet at 24 um holds
-* sel_in_b within 14 mV of ground against the kicks of the pfet TG. Both are
-* listed finger by finger as drawn, outer fingers on the supply.
-.subckt select_driver a y vdd vss
-xmn1   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=1.74  pd=6.29  ps=12.58
-xmn2   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
-xmn3   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=0.87  pd=6.29  ps=6.29
-xmn4   y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87  as=1.74  pd=6.29  ps=12.58
-xmp1   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
-xmp2   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
-xmp3   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
-xmp4   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
-xmp5   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
-xmp6   y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
+* ---------------------------------------------------------------------------
+* select driver
+* ---------------------------------------------------------------------------
+* sel_b and sel_on drive the pfet and nfet gates of one select TG. A TG that
+* closes or opens within a nanosecond swings mid that fast, and the wiring
+* of mid couples each swing into the idle pin (400 uA spikes through its
+* 100 ohm source at ff_hot). Small edge stages therefore move both gates
+* over a few ns while the holding devices are off. The holding devices come
+* back once late, a delayed copy of sel_on, agrees with sel, so the gates of
+* a TG that has switched, or stays off, are held as firmly as before. Every
+* inner net is a port, so that the benches probe it by one name in the
+* schematic and in the extraction.
+
+.subckt select_driver sel sel_b sel_on late_b late on_hold on_hold_b
++ off_hold off_hold_b nand_stack nor_stack vdd vss
+
+* edge stages
+* These sizes set the gate ramps (10 to 90%) at 4 to 6 ns at ff_hot and 4 to
+* 14 ns at ss_cold, against one 357 ns clock between the open and close
+* edges.
+xme1n  sel_b   sel    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xme1p  sel_b   sel    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xme2n  sel_on  sel_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xme2p  sel_on  sel_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* delay of sel_on
+* l=1 adds about 1 ns a stage after sel_on has crossed mid supply.
+xmd1n  late_b  sel_on  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmd1p  late_b  sel_on  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmd2n  late    late_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmd2p  late    late_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* hold enables
+* on_hold_b = nand(sel, late) and off_hold = nor(sel, late), each with its
+* complement. Every pfet is l=0.25, which leaks 5 pA/um at ff_hot against
+* 34 nA/um at l=0.15.
+xmna1  on_hold_b   sel        nand_stack  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmna2  nand_stack  late       vss         vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmnp1  on_hold_b   sel        vdd         vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmnp2  on_hold_b   late       vdd         vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmra1  off_hold    sel        vss         vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmra2  off_hold    late       vss         vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmrp1  off_hold    sel        nor_stack   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmrp2  nor_stack   late       vdd         vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmhn   on_hold     on_hold_b  vss         vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmhp   on_hold     on_hold_b  vdd         vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmfn   off_hold_b  off_hold   vss         vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmfp   off_hold_b  off_hold   vdd         vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* holding devices
+* Once in, these hold the TG gates near the rails against the kicks of mid
+* through the TG channels. The nfets at 24 um keep sel_b within 15 mV of
+* ground against the pfet TG. The pfets are l=0.25 for leakage, and 54 um
+* keeps the pull-up of l=0.15 and 32 um at ss_cold. Both are listed finger
+* by finger as drawn, outer fingers on the supply.
+xmbn1  sel_b   on_hold     vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=1.74  pd=6.29  ps=12.58
+xmbn2  sel_b   on_hold     vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=0.87  pd=6.29  ps=6.29
+xmbn3  sel_b   on_hold     vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=0.87  pd=6.29  ps=6.29
+xmbn4  sel_b   on_hold     vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=1.74  pd=6.29  ps=12.58
+xmbp1  sel_b   off_hold_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
+xmbp2  sel_b   off_hold_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmbp3  sel_b   off_hold_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmbp4  sel_b   off_hold_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmbp5  sel_b   off_hold_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmbp6  sel_b   off_hold_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
+xmon1  sel_on  off_hold    vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=1.74  pd=6.29  ps=12.58
+xmon2  sel_on  off_hold    vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=0.87  pd=6.29  ps=6.29
+xmon3  sel_on  off_hold    vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=0.87  pd=6.29  ps=6.29
+xmon4  sel_on  off_hold    vss  vss  sky130_fd_pr__nfet_01v8  w=6  l=0.15  ad=0.87   as=1.74  pd=6.29  ps=12.58
+xmop1  sel_on  on_hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
+xmop2  sel_on  on_hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmop3  sel_on  on_hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmop4  sel_on  on_hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmop5  sel_on  on_hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=1.305  pd=9.29  ps=9.29
+xmop6  sel_on  on_hold_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=9  l=0.25  ad=1.305  as=2.61  pd=9.29  ps=18.58
+
 .ends select_driver
 
 .subckt sample_switch vin vtest top sel_in sel_test sample vdd vss
 
-* complements
-xisel    sel_in      sel_in_b     vdd  vss  select_driver
-xisel2   sel_in_b    sel_in_on    vdd  vss  select_driver
-xitest   sel_test    sel_test_b   vdd  vss  select_driver
-xitest2  sel_test_b  sel_test_on  vdd  vss  select_driver
-xisamp   sample      sample_b     vdd  vss  switch_inverter
+* gate drivers
+xdin    sel_in    sel_in_b    sel_in_on    sel_in_late_b    sel_in_late
++       sel_in_on_hold    sel_in_on_hold_b    sel_in_off_hold    sel_in_off_hold_b
++       sel_in_nand_stack    sel_in_nor_stack    vdd  vss  select_driver
+xdtest  sel_test  sel_test_b  sel_test_on  sel_test_late_b  sel_test_late
++       sel_test_on_hold  sel_test_on_hold_b  sel_test_off_hold  sel_test_off_hold_b
++       sel_test_nand_stack  sel_test_nor_stack  vdd  vss  select_driver
+xisamp  sample    sample_b    vdd  vss  switch_inverter
 
 * ---------------------------------------------------------------------------
 * input select

@@ -319,6 +319,20 @@ which signoff ran two at a time after the spec check, and took 749 s of the
 41.2 minute CI run of 2026-12-25 on commit 6c322c1. The fault now aims at a
 model DNL row at tt, one model run, and took 451 s in the next CI run.
 
+3.16 Time step of the stress bench
+----------------------------------
+
+The stress bench bounds the step at 0.2 ns, and at that bound its figures
+follow the step pattern by a few millivolts. The drawn switch before the
+change of select drivers reads 1.9948 and 1.9990 V (stress, ff_hot,
+extracted switch, signoff sim of 2026-12-25), and 2.0020 and 2.0042 V with a
+0.02 ns bound, where the largest voltage moves from a numerical overshoot of
+sample_b at the hold edge to the sample inverter's own kick at the track
+edge (ngspice runs of the same deck, 2026-12-25). Two drawings of the new
+select drivers that both read 2.0020 and 2.0042 V at 0.02 ns read 1.9952 and
+1.9998 V, and 1.9954 and 2.0027 V, at 0.2 ns. Two drawings are therefore
+compared at the finer bound, which takes 4 to 6 CPU minutes against 30 s.
+
 4. Layout
 =========
 
@@ -438,15 +452,121 @@ sit between the drivers and each select pfet.
 
 The select TGs of the drawn switch interleave mid strips with pin strips,
 and the extraction puts 33 fF between mid and vtest and 39 fF between mid and
-vin. When the new select TG closes, mid swings 1 V within a nanosecond, and
-the idle pin takes a 0.2 ns spike of 400 uA through its 100 ohm source,
-against 5.2 uA on the schematic (one switch, mode change at ff_hot, ngspice
-run of 2026-12-25). testmode reads 414 uA at ff_hot against the 100 uA of
-select_isolation (testmode, ff_hot, extracted switch, signoff sim of
-2026-12-25), and 67.8 uA on the schematic. The charge is about 40 fC, far
-below that of a join, but the row reads the peak current. Strips 1.09 um wide
-cut the coupling only to 18 and 25 fF, because the columns and tracks of the
-three nets run side by side as well, so the row stays open.
+vin. When the new select TG closed, mid swung 1 V within a nanosecond, and
+when the old one opened, with the sampling TG in hold, its channel charge
+kicked mid by 0.23 V within 0.1 ns. Each edge put a 0.2 ns spike of 220 to
+400 uA into the idle pin through its 100 ohm source, against 5.2 uA on the
+schematic (one switch, mode change at ff_hot, ngspice run of 2026-12-25).
+testmode read 414 uA at ff_hot against the 100 uA of select_isolation
+(testmode, ff_hot, extracted switch, signoff sim of 2026-12-25), and 67.8 uA
+on the schematic. Strips 1.09 um wide cut the coupling only to 18 and 25 fF,
+because the columns and tracks of the three nets run side by side as well.
+
+Each select TG now has a driver that moves its gates slowly and holds them
+firmly (select_driver). Edge stages of 0.42/0.5 um nfets and 0.84/0.5 um
+pfets ramp both gates over 4 to 6 ns at ff_hot and 4 to 14 ns at ss_cold (10
+to 90%), while the 24 um nfets and 54 um pfets that hold the gates are off.
+A nand and a nor of the select and a delayed copy of the nfet gate bring the
+holding devices back 1 to 2 ns after the nfet gate has crossed mid supply,
+so a TG that has switched, and the TG that stays off, are held as before.
+mid now moves over nanoseconds, and one switch through a change of mode puts
+at most 10 uA into the idle pin at ff_hot (one switch, mode change at
+ff_hot, extracted switch, ngspice run of 2026-12-25), although the longer
+pin columns of the new drawing couple mid to vtest and vin by 36 and 42 fF.
+The table below gives testmode with the drawn switch after the change
+(testmode, two samples, extracted switch, signoff sim of 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cross_ua, two samples
+     - Limit
+   * - tt
+     - 16.84, 16.59
+     - 100 uA
+   * - ss_cold
+     - 10.64, 11.25
+     - 100 uA
+   * - ff_hot
+     - 17.86, 17.93
+     - 100 uA
+
+The largest figure now comes from the hold edges of the sampling TG and not
+from a change of mode. The edge stages and hold enables of each driver have
+a row of their own above the select pfets (Section 4.13), and the switch
+measures 4197 um2 against 2517 um2 (signoff run of sample_switch.toml,
+2026-12-25).
+
+The other figures of the switch before and after the change are listed
+below (extracted switch, signoff sim of each bench on 2026-12-25). The stress
+figures are discussed in Section 3.16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - Bound
+     - Before
+     - After
+   * - Supply current of one switch in hold
+     - hold_current, ff_hot
+     - 267 nA
+     - 1.22 nA
+     - 1.48 nA
+   * - Worst series resistance
+     - switch, ss_cold
+     - 300 ohm
+     - 290.2 ohm
+     - 290.2 ohm
+   * - Hold droop
+     - switch, ff_hot
+     - 0.234 mV
+     - 0.136 mV
+     - 0.136 mV
+   * - Tracking distortion
+     - tracking, ss_cold
+     - -70 dBc
+     - -73.03 dBc
+     - -73.05 dBc
+   * - Top-plate parasitic over C_T
+     - cdac_step, ff_hot
+     - 0.025
+     - 0.0182
+     - 0.0182
+   * - Largest drain-source voltage
+     - stress, ff_hot
+     - 1.98 V
+     - 1.9948 V
+     - 1.9954 V
+   * - Largest gate-channel voltage
+     - stress, ff_hot
+     - 1.98 V
+     - 1.9990 V
+     - 2.0027 V
+
+The 267 nA bound on the hold current is a tenth of the 2.67 uA of the
+drivers of Section 1.8.
+
+4.13 Select drivers beside sample and sample_b
+----------------------------------------------
+
+A first drawing with the whole select drivers in rows of their own took the
+select ports' tracks out of channel 2, so sample lost 1.7 fF of load, its
+edge from the kit buffer grew faster, and the sample inverter's own kick of
+sample_b at the track edge rose by 1.1 mV (stress, ff_hot, 0.02 ns step,
+extracted switch, ngspice run of 2026-12-25). The holding devices therefore
+stay in row 2 where the old drivers stood, and the first hold gate of each
+driver takes its select port's place beside sample.
+
+Unlike the select ports, the hold gates are driven by small gates. With the
+sample pfet's sample_b column beside the gate column of the first holding
+pfet, each hold edge kicked that gate 22 mV above the supply, which the
+stress bench read as 2.0025 V drain to source in the small inverter that
+drives it (stress, ff_hot, extracted switch, signoff sim of 2026-12-25). An
+n-well tap now stands between the two devices, and the 0.02 ns step run
+reads 2.0020 and 2.0042 V, the same as the drawn switch before the change.
 
 5. Controller flow
 ==================

@@ -5,7 +5,7 @@
 # vertical gates. The thick-oxide devices and the boost capacitor come from
 # the kit's generators. Every terminal rises on a metal1 column into the
 # routing channel above its row, where each net has a metal2 track, and
-# metal3 links the two channels.
+# metal3 links the channels.
 
 drc off
 snap internal
@@ -235,6 +235,10 @@ set row1 0.0
 set base1 8.0
 set row2 17.0
 set base2 28.0
+set row3 38.0
+set base3 41.0
+set row4 48.5
+set base4 51.5
 
 # sample_b sits between quiet tracks. A neighbour that moves at the track
 # edge (sample, boost_bot, mid) kicks it past the rail, and the stress rows
@@ -243,11 +247,27 @@ set tracks(ch1) {
     gate  mid  vin  vtest  sel_in_on  sample_b  sel_test_on
     boost_bot  stack  pass_gate  boost_top  sample  vdd  vss
 }
+
+# The first hold gate of each driver takes the place of its select port
+# beside sample, which keeps the load and so the edge of sample as it was.
+# The other hold gates are held by small gates, so they keep away from the
+# pins and from mid.
 set tracks(ch2) {
-    sample  sel_in  sel_in_b  sel_in_on  sel_test  sel_test_b
-    sel_test_on  vss  sample_b  vdd  mid  vin  vtest
+    sample  in_on_hold  sel_in_b  sel_in_on  test_on_hold  sel_test_b
+    sel_test_on  in_off_hold_b  in_off_hold  in_on_hold_b
+    test_off_hold_b  test_off_hold  test_on_hold_b
+    vss  sample_b  vdd  mid  vin  vtest
 }
-foreach channel {ch1 ch2} base [list $base1 $base2] {
+
+# The two select drivers use the same local names, each in its own channel.
+set driver_tracks {
+    vss  vdd  sel  sel_b  sel_on  late_b  late  on_hold_b  on_hold
+    off_hold  off_hold_b  nand_stack  nor_stack
+}
+set tracks(ch3) $driver_tracks
+set tracks(ch4) $driver_tracks
+
+foreach channel {ch1 ch2 ch3 ch4} base [list $base1 $base2 $base3 $base4] {
     set i 0
     foreach net $tracks($channel) {
         set tracky($channel,$net) [expr {$base + $i * $pitch}]
@@ -292,26 +312,29 @@ set row1elements [list \
 set end1 [place $row1elements 0.0 $row1 ch1]
 
 # ===========================================================================
-# Row 2, drivers and select pfets
+# Row 2, holding devices of the select drivers and select pfets
 # ===========================================================================
-# The drivers' nfets, then in one n-well their pfets and the select pfets,
-# with n-well taps between the groups to keep every pfet within 15 um of one.
+# The holding nfets, then in one n-well the holding pfets and the select
+# pfets, with n-well taps between the groups to keep every pfet within 15 um
+# of one. An n-well tap stands between the sample pfet and the first
+# holding pfet, so that sample_b does not run beside that device's gate
+# column, which only a small gate holds.
 
 set row2elements [list \
     {tap ptap 2} \
-    [list dev nfet 6 0.15 4 sel_in     [alternate 4 vss sel_in_b] std 0] \
-    [list dev nfet 6 0.15 4 sel_in_b   [alternate 4 vss sel_in_on] std 0] \
-    [list dev nfet 6 0.15 4 sel_test   [alternate 4 vss sel_test_b] std 0] \
-    [list dev nfet 6 0.15 4 sel_test_b [alternate 4 vss sel_test_on] std 0] \
+    [list dev nfet 6 0.15 4 in_on_hold     [alternate 4 vss sel_in_b] std 0] \
+    [list dev nfet 6 0.15 4 in_off_hold    [alternate 4 vss sel_in_on] std 0] \
+    [list dev nfet 6 0.15 4 test_on_hold   [alternate 4 vss sel_test_b] std 0] \
+    [list dev nfet 6 0.15 4 test_off_hold  [alternate 4 vss sel_test_on] std 0] \
     {dev nfet 2 0.15 1 sample {vss sample_b} std 0} \
     {tap ptap 2} \
     {gap 0.5} {well_on} {gap 0.1} \
-    {tap ntap 2} \
     {dev pfet 4 0.15 1 sample {vdd sample_b} std 0} \
-    [list dev pfet 9 0.25 6 sel_in     [alternate 6 vdd sel_in_b] std 0] \
-    [list dev pfet 9 0.25 6 sel_in_b   [alternate 6 vdd sel_in_on] std 0] \
-    [list dev pfet 9 0.25 6 sel_test   [alternate 6 vdd sel_test_b] std 0] \
-    [list dev pfet 9 0.25 6 sel_test_b [alternate 6 vdd sel_test_on] std 0] \
+    {tap ntap 2} \
+    [list dev pfet 9 0.25 6 in_off_hold_b   [alternate 6 vdd sel_in_b] std 0] \
+    [list dev pfet 9 0.25 6 in_on_hold_b    [alternate 6 vdd sel_in_on] std 0] \
+    [list dev pfet 9 0.25 6 test_off_hold_b [alternate 6 vdd sel_test_b] std 0] \
+    [list dev pfet 9 0.25 6 test_on_hold_b  [alternate 6 vdd sel_test_on] std 0] \
     {tap ntap 2} \
     [list dev pfet 10 0.35 12 sel_test_b [alternate 12 vtest mid] lvt 0] \
     {tap ntap 2} \
@@ -320,6 +343,46 @@ set row2elements [list \
     {gap 0.1} {well_off} \
 ]
 set end2 [place $row2elements 0.0 $row2 ch2]
+
+# ===========================================================================
+# Rows 3 and 4, edge stages and hold enables of the select drivers
+# ===========================================================================
+# sel_in in row 3 and sel_test in row 4, nfets first and pfets in one n-well.
+# Each row's nets are named as in the driver's schematic and are local to
+# its channel, except those that drop to channel 2.
+
+set driver_elements [list \
+    {tap ptap 2} \
+    {dev nfet 0.42 0.5 1 sel     {vss sel_b} std 0} \
+    {dev nfet 0.42 0.5 1 sel_b   {vss sel_on} std 0} \
+    {dev nfet 0.42 1   1 sel_on  {vss late_b} std 0} \
+    {dev nfet 0.42 1   1 late_b  {vss late} std 0} \
+    {tap ptap 2} \
+    {dev nfet 1 0.15 1 sel       {on_hold_b nand_stack} std 0} \
+    {dev nfet 1 0.15 1 late      {nand_stack vss} std 0} \
+    {dev nfet 1 0.15 1 sel       {vss off_hold} std 0} \
+    {dev nfet 1 0.15 1 late      {off_hold vss} std 0} \
+    {dev nfet 1 0.15 1 on_hold_b {vss on_hold} std 0} \
+    {dev nfet 1 0.15 1 off_hold  {vss off_hold_b} std 0} \
+    {tap ptap 2} \
+    {gap 0.5} {well_on} {gap 0.1} \
+    {tap ntap 2} \
+    {dev pfet 0.84 0.5 1 sel     {vdd sel_b} std 0} \
+    {dev pfet 0.84 0.5 1 sel_b   {vdd sel_on} std 0} \
+    {dev pfet 0.42 1   1 sel_on  {vdd late_b} std 0} \
+    {dev pfet 0.42 1   1 late_b  {vdd late} std 0} \
+    {tap ntap 2} \
+    {dev pfet 1 0.25 1 sel       {vdd on_hold_b} std 0} \
+    {dev pfet 1 0.25 1 late      {on_hold_b vdd} std 0} \
+    {dev pfet 2 0.25 1 sel       {off_hold nor_stack} std 0} \
+    {dev pfet 2 0.25 1 late      {nor_stack vdd} std 0} \
+    {dev pfet 2 0.25 1 on_hold_b {vdd on_hold} std 0} \
+    {dev pfet 2 0.25 1 off_hold  {vdd off_hold_b} std 0} \
+    {tap ntap 2} \
+    {gap 0.1} {well_off} \
+]
+place $driver_elements 0.0 $row3 ch3
+place $driver_elements 0.0 $row4 ch4
 
 # ===========================================================================
 # Boost capacitor
@@ -354,6 +417,20 @@ foreach net {sample vss vdd sample_b sel_in_on sel_test_on mid vin vtest} {
     lappend drops [list ch1 $net $linkx $tracky(ch2,$net)]
     lappend drops [list ch2 $net $linkx {}]
     set linkx [expr {$linkx + 1.0}]
+}
+
+# Metal3 from each driver channel down to channel 2, left of the links above
+set linkx 1.0
+foreach {channel prefix} {ch3 in ch4 test} {
+    set lower [list vss vss vdd vdd sel_b sel_${prefix}_b sel_on sel_${prefix}_on]
+    foreach net {on_hold on_hold_b off_hold off_hold_b} {
+        lappend lower $net ${prefix}_$net
+    }
+    foreach {net target} $lower {
+        lappend drops [list ch2 $target $linkx $tracky($channel,$net)]
+        lappend drops [list $channel $net $linkx {}]
+        set linkx [expr {$linkx + 1.0}]
+    }
 }
 
 # ===========================================================================
@@ -413,17 +490,23 @@ foreach well $wells {
 # Ports
 # ===========================================================================
 # Each port is labelled on its metal2 track, in the order of the schematic.
-
-# The top plate is labelled on its own line.
+# The top plate is labelled on its own line, and each select on the sel
+# track of its driver's channel.
 
 set tracky(row1,top) $ytop
 set extent(row1,top) [list [lindex $topx 0] [lindex $topx end]]
-set ports {
-    vin ch2  vtest ch2  top row1  sel_in ch2  sel_test ch2  sample ch2
-    vdd ch2  vss ch2
-}
 set span(row1,top) $topx
-foreach {net channel} $ports {
+set ports {
+    vin       ch2   vin
+    vtest     ch2   vtest
+    top       row1  top
+    sel_in    ch3   sel
+    sel_test  ch4   sel
+    sample    ch2   sample
+    vdd       ch2   vdd
+    vss       ch2   vss
+}
+foreach {port channel net} $ports {
     lassign $extent($channel,$net) x0 x1
     set x [expr {($x0 + $x1) / 2.0}]
     foreach via $span($channel,$net) {
@@ -433,7 +516,7 @@ foreach {net channel} $ports {
     }
     set y $tracky($channel,$net)
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $net c metal2
+    label $port c metal2
     port make
 }
 

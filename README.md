@@ -65,12 +65,15 @@ lower edge. The layout measures 19424 um2 and is shown in
 doc/cdac_half_layout.png.
 
 The switch places the select TGs and the sampling pairs in one row with the
-bootstrap, and the drivers and select pfets in a second row. Each sampling
-pair is two fingers about one 0.29 um top-plate strip, and the two pairs join
-on one short metal2 line, so the top plate carries 2.4 fF of wiring. The
+bootstrap, and the holding devices of the select drivers and the select pfets
+in a second row. The edge stages and hold enables of each select driver,
+which ramp the select gates over a few nanoseconds at a change of mode, have
+a row of their own above. Each sampling pair is two fingers about one
+0.29 um top-plate strip, and the two pairs join on one short metal2 line, so
+the top plate carries 2.4 fF of wiring. The
 thick-oxide devices and the 14 um boost MIM come from the kit's generators.
 The bias is twelve straight 0.35 x 95 um res_high_po segments side by side,
-the 0.5/8 diode and the two 23 um MIMs. The layouts measure 2517 um2 and
+the 0.5/8 diode and the two 23 um MIMs. The layouts measure 4197 um2 and
 4078 um2 and are shown in doc/sample_switch_layout.png and
 doc/bias_layout.png (signoff run of each configuration, 2026-12-25).
 
