@@ -492,11 +492,15 @@ and core), where the schematic read 0.0247.
      - 0.0247
      - 0.0174
 
-6. Findings on the converter as built
-=====================================
+6. Findings of the review of the built specification
+====================================================
 
-Two findings of the review of the built specification bear on the model and
-on distortion through the conversion. They are given in the table below.
+The converter was reviewed a third time once every part of the
+specification was built and met with the comparator core extracted. Each
+finding is given below with its failing case, its severity, the fix and the
+run that covers it. R19 to R21 concern the offset trim, which is not built
+yet, and R23 also sets power budgets that belong to the power-down mode,
+which is not built either.
 
 .. list-table::
    :header-rows: 1
@@ -507,21 +511,70 @@ on distortion through the conversion. They are given in the table below.
      - Severity
      - Fix
      - Covered by
+   * - R19
+     - A trim switched on the hold edge moves while the boosted gate is
+       still falling, so its step is neither a capacitor ratio nor
+       independent of the input.
+     - serious
+     - The trim moves at least 20 ns after the hold edge and settles before
+       the MSB evaluation.
+     - the trim bench, not built
+   * - R20
+     - A one-sided trim array adds 0.5% of C_T to the top-plate parasitic.
+     - serious
+     - Both top plates move, in opposite directions, from a rest level that
+       the code sends them away from. The drawn CDAC half leaves 16 dummy
+       sites at its centre for them.
+     - cdac_step and fullscale on the drawn CDAC, every corner
+   * - R21
+     - A trim step of 0.1 mV reaches only 3.1 mV, and a tester that rounds
+       from a nominal step is left 0.45 mV off.
+     - serious
+     - A step of 0.17 to 0.25 mV, bisected by the tester with no step value.
+     - the testmode bench with the tester's bisection, not built
+   * - R22
+     - CI cost about 232 CPU minutes, near the limit of a 2-core machine, and
+       the delayed-clock adc_dc started last and ran alone.
+     - fatal for the CI budget
+     - Benches made cheaper with every check and sample kept. The
+       delayed-clock rows run on a bench entry of their own, queued first
+       among the own rows, and make typ runs adc_dc once.
+     - the run-time table of the README
+   * - R23
+     - The select drivers leaked 2.69 uA a switch at ff_hot, which took the
+       converter to 22.86 uW there.
+     - serious
+     - Select driver pfets lengthened to 0.25 um, which cuts their leakage
+       from 34 nA to 5 pA a micron at ff_hot (design notes, Section 1.11).
+       Small edge stages ramp the select gates over a few ns, and the
+       holding devices come in once a gate has switched, because the drawn
+       switch coupled each change of mode into the idle pin (Section 4.12).
+     - hold_current (outside CI); adc_dc power at ff_hot; stress; testmode
+       isolation
+   * - R24
+     - switch_stress_vds and switch_stress_gate miss at ff_hot by a few tens
+       of mV, where the limit equals the supply.
+     - minor
+     - Both rows carry out_of_reach with the three attempts of design notes
+       Sections 1.6 to 1.9, and stay printed as unmet.
+     - stress, every corner; signoff/pending
    * - R25
-     - model_agreement sat at 1 LSB at every corner, and nothing told a
-       near tie from a model error.
+     - The model agrees with the transistors to exactly 1 LSB, and no bench
+       tells a near-tie from a model error.
      - minor
      - adc_dc prints the residue at decision 10. The model runs its DC set
-       without noise, prints its own residues, and a code difference counts
-       only more than 0.25 LSB from a transition (design notes, Section
-       3.18).
-     - model_far_agreement at every corner
+       without noise and prints its own residues, and a code difference
+       counts only more than 0.25 LSB from a transition (design notes,
+       Section 3.18).
+     - model_far_agreement, every corner
    * - R26
-     - A near-Nyquist sine read a third harmonic of -65.2 dBc at ss_cold on
-       codes, and no bench read distortion through the conversion.
+     - A near-Nyquist sine through the converter read its third harmonic at
+       -65.2 dBc at ss_cold, and no bench measures distortion through the
+       conversion.
      - serious
      - The comparator's input pair joins the top plates only while
-       converting (comparator_gate), since its gate charge, set by the
-       floating source strip, made -72 dBc (design notes, Section 1.12).
+       converting (comparator_gate), because its gate charge, set by its
+       floating source strip, made -71.8 dBc (design notes, Section 1.12).
+       The model joins its comparator after the hold in the same way.
      - conversion_distortion and model_sine_agreement at ss_cold, the
-       latter pending (design notes, Section 6.10)
+       latter pending with three attempts (design notes, Section 6.10)
