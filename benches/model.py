@@ -536,12 +536,19 @@ def top_plate_deck(settings, ports, unit):
     return "\n".join(deck) + "\n"
 
 
+# A drawn line carries 5 to 7% more than its units, because the extraction
+# counts the metal4 over each plate as top-to-bottom coupling (design notes,
+# Section 4.7).
+WIRING_SHARE = 0.10
+
+
 def line_weights(measured, units, unit_farad):
     """Checks each line's measured capacitance against its unit count, which
     it may exceed by its own wiring to the top plate."""
     for port, farad, count in zip(LINE_PORTS, measured, units):
-        if not abs(farad / unit_farad - count) < max(0.5, 0.02 * count):
-            raise ModelError(f"top_plate: {port} weighs {farad / unit_farad:.2f} units, "
+        weight = farad / unit_farad
+        if not count - max(0.5, 0.02 * count) < weight < count * (1 + WIRING_SHARE) + 0.5:
+            raise ModelError(f"top_plate: {port} weighs {weight:.2f} units, "
                              f"the netlist gives it {count}")
     return measured
 

@@ -136,6 +136,22 @@ class Weights(unittest.TestCase):
         measured[16] += 0.3 * self.UNIT
         self.assertEqual(model.line_weights(measured, self.COUNTS, self.UNIT), measured)
 
+    def test_drawn_wiring_accepted(self):
+        measured = [count * self.UNIT * 1.07 for count in self.COUNTS]
+        self.assertEqual(model.line_weights(measured, self.COUNTS, self.UNIT), measured)
+
+    def test_wiring_beyond_its_share_fails(self):
+        measured = [count * self.UNIT for count in self.COUNTS]
+        measured[0] = 128 * 1.15 * self.UNIT
+        with self.assertRaises(model.ModelError):
+            model.line_weights(measured, self.COUNTS, self.UNIT)
+
+    def test_light_line_fails(self):
+        measured = [count * self.UNIT * 1.07 for count in self.COUNTS]
+        measured[8] = 128 * 0.97 * self.UNIT
+        with self.assertRaises(model.ModelError):
+            model.line_weights(measured, self.COUNTS, self.UNIT)
+
     def test_doubled_line_fails(self):
         measured = [count * self.UNIT for count in self.COUNTS]
         measured[7] *= 2
