@@ -41,8 +41,9 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     thole_sar  clock_lag={ctrl_delay}
 
 * Gear integration, because the trapezoidal rule rings on the floating clamp
-* node of the bootstrap.
-.options method=gear
+* node of the bootstrap. KLU factors and solves the extracted blocks in half
+* the time of the default solver, with the same codes.
+.options method=gear klu
 
 .control
 set num_threads=1
@@ -52,7 +53,12 @@ save v(vinp) v(vinn) v(eoc) v(unres)
 +    v(xadc.cmp_clk) v(xadc.valid) v(xadc.outp) v(xadc.outn) v(xadc.vbn)
 +    v(xadc.topp) v(xadc.topn)
 let tstop = 127*tclk
-tran 1n $&tstop
+
+* The print step also bounds the time step, which only the quiet half
+* periods reach. At 5 ns the adc_dc codes, residues (within 0.006 LSB),
+* power and slowest VALID at tt and ss_cold matched a 1 ns bound, in 75 to
+* 85% of the time.
+tran 5n $&tstop
 
 * Frame k samples until 14k+3 clocks and shows its code from 14k+13.5.
 let k = 1

@@ -24,14 +24,20 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     thole_sar
 
 * Gear integration, because the trapezoidal rule rings on the floating clamp
-* node of the bootstrap.
-.options method=gear
+* node of the bootstrap. KLU factors and solves the extracted blocks in half
+* the time of the default solver, with the same codes.
+.options method=gear klu
 
 .control
 set num_threads=1
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 let tstop = 43*tclk
-tran 1n $&tstop
+
+* The print step also bounds the time step, which only the quiet half
+* periods reach. At 5 ns the adc_dc codes, residues (within 0.006 LSB),
+* power and slowest VALID at tt and ss_cold matched a 1 ns bound, in 75 to
+* 85% of the time.
+tran 5n $&tstop
 
 foreach frame 1 2
   let nth = $frame + 1

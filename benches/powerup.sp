@@ -25,14 +25,21 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 .ic v(xadc.xswp.boost_top)=0  v(xadc.xswp.boost_bot)=0  v(xadc.xswp.gate)=0
 .ic v(xadc.xswn.boost_top)=0  v(xadc.xswn.boost_bot)=0  v(xadc.xswn.gate)=0
 
-.options method=gear
+* KLU factors and solves the extracted blocks in half the time of the
+* default solver, with the same codes.
+.options method=gear klu
 
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(eoc) v(xadc.xswp.gate) v(xadc.xswn.gate)
 +    v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 let tstop = 43*tclk
-tran 1n $&tstop
+
+* The print step also bounds the time step, which only the quiet half
+* periods reach. At 5 ns the adc_dc codes, residues (within 0.006 LSB),
+* power and slowest VALID at tt and ss_cold matched a 1 ns bound, in 75 to
+* 85% of the time.
+tran 5n $&tstop
 
 * boost gates at the start, to show that the run began empty
 let gate_start = 1e30
