@@ -46,6 +46,12 @@ SEEDS = {"SEED_P": 1, "SEED_N": 2, "SEED_COMPARATOR": 3}
 
 UNIT_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 MATCHING_NAME = "sw_mm_cmim"
+
+# Each unit of the drawn CDAC couples about 1.1 fF of plate edge and strip
+# to the top plate, 5% of a lone unit at ss_cold.
+UNIT_WIRING = 0.10
+UNIT_TOLERANCE = 0.02
+
 LINE_PORTS = [f"ctl_h{group}" for group in range(8, 0, -1)] + \
              [f"ctl_l{group}" for group in range(8, 0, -1)] + ["ctl_0"]
 FIXED_PORTS = ("vss", "vref", "vdd")
@@ -537,11 +543,17 @@ def top_plate_deck(settings, ports, unit):
 
 
 def line_weights(measured, units, unit_farad):
-    """Checks each line's measured capacitance against its unit count, which
-    it may exceed by its own wiring to the top plate."""
+    """Checks each line's measured capacitance against its unit count. In a
+    drawn array every unit brings its own wiring to the top plate, so the
+    counts are read against the array's mean unit, which may exceed the lone
+    unit by that wiring but never fall short of it."""
+    array_unit = sum(measured) / sum(units)
+    if not 1 - UNIT_TOLERANCE < array_unit / unit_farad < 1 + UNIT_WIRING:
+        raise ModelError(f"top_plate: a unit of the array weighs {array_unit / unit_farad:.3f} "
+                         "lone units")
     for port, farad, count in zip(LINE_PORTS, measured, units):
-        if not abs(farad / unit_farad - count) < max(0.5, 0.02 * count):
-            raise ModelError(f"top_plate: {port} weighs {farad / unit_farad:.2f} units, "
+        if not abs(farad / array_unit - count) < max(0.5, UNIT_TOLERANCE * count):
+            raise ModelError(f"top_plate: {port} weighs {farad / array_unit:.2f} units, "
                              f"the netlist gives it {count}")
     return measured
 

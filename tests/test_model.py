@@ -136,6 +136,26 @@ class Weights(unittest.TestCase):
         measured[16] += 0.3 * self.UNIT
         self.assertEqual(model.line_weights(measured, self.COUNTS, self.UNIT), measured)
 
+    def test_drawn_array_accepted(self):
+        measured = [count * 1.05 * self.UNIT for count in self.COUNTS]
+        self.assertEqual(model.line_weights(measured, self.COUNTS, self.UNIT), measured)
+
+    def test_array_above_wiring_fails(self):
+        measured = [count * 1.15 * self.UNIT for count in self.COUNTS]
+        with self.assertRaises(model.ModelError):
+            model.line_weights(measured, self.COUNTS, self.UNIT)
+
+    def test_array_below_lone_unit_fails(self):
+        measured = [count * 0.95 * self.UNIT for count in self.COUNTS]
+        with self.assertRaises(model.ModelError):
+            model.line_weights(measured, self.COUNTS, self.UNIT)
+
+    def test_swapped_lines_fail(self):
+        measured = [count * self.UNIT for count in self.COUNTS]
+        measured[1], measured[2] = measured[2], measured[1]
+        with self.assertRaises(model.ModelError):
+            model.line_weights(measured, self.COUNTS, self.UNIT)
+
     def test_doubled_line_fails(self):
         measured = [count * self.UNIT for count in self.COUNTS]
         measured[7] *= 2
