@@ -8,11 +8,12 @@
 * controls
 * ---------------------------------------------------------------------------
 * The shunt opens one gate delay after join rises. The series gates follow
-* through a weak pull-up, so they close a few ns later, after the sampling
-* switch has opened and after the shunt. Both open at once when join falls.
+* through a weak pull-up, so they close well after the sampling switch has
+* opened and after the shunt. Both open at once when join falls.
 xmjn   join_b    join    vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmjp   join_b    join    vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
-* 0.42/8 gives the series gates a rise of 2 ns at ff_hot and 10 ns at ss_cold
+* 0.42/8 closes the series gates 15 ns after join at ff_hot and 30 ns at
+* ss_cold as drawn, where the wiring of series doubles its load
 xmsn   series    join_b  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmsp   series    join_b  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=8     ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmbn   series_b  series  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42

@@ -56,6 +56,9 @@ estimated wire loads.
    * - Comparator core (VTC pair, TDC latch, hold latch)
      - cells/comparator_core.spice
      - Extracted layout (capacitance only), drawn by layout/comparator_core.tcl
+   * - Comparator input gate (series and shunt TGs, control chain)
+     - cells/comparator_gate.spice
+     - Extracted layout (capacitance only), drawn by layout/comparator_gate.tcl
    * - Starve bias
      - cells/bias.spice
      - Schematic
@@ -1040,9 +1043,9 @@ comparator noise estimate.
    2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py --plot
    model`` on its build folder.
 
-The layouts of the comparator core and the CDAC half are shown in
-doc/comparator_core_layout.png and doc/cdac_half_layout.png, rendered by
-``make plot``.
+The layouts of the comparator core, the CDAC half and the comparator input
+gate are shown in doc/comparator_core_layout.png, doc/cdac_half_layout.png
+and doc/comparator_gate_layout.png, rendered by ``make plot``.
 
 11. Figures not met
 ===================

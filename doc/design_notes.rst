@@ -444,6 +444,14 @@ select drivers that both read 2.0020 and 2.0042 V at 0.02 ns read 1.9952 and
 1.9998 V, and 1.9954 and 2.0027 V, at 0.2 ns. Two drawings are therefore
 compared at the finer bound, which takes 4 to 6 CPU minutes against 30 s.
 
+3.21 Fault patch out of step with the top level
+-----------------------------------------------
+
+The gate_join_select fault carries the comment above xbjoin as context.
+When the top level's reference was renumbered to design note 1.12, the patch
+kept 1.11, and patch -p1 rejected its only hunk on a copy of the worktree,
+so the fault could not be planted. The context now reads 1.12.
+
 4. Layout
 =========
 
@@ -679,6 +687,32 @@ drives it (stress, ff_hot, extracted switch, signoff sim of 2026-12-25). An
 n-well tap now stands between the two devices, and the 0.02 ns step run
 reads 2.0020 and 2.0042 V, the same as the drawn switch before the change.
 
+4.14 Series gates slowed by the chain's wiring
+----------------------------------------------
+
+The series gates of comparator_gate close through a pull-up of 0.42/8, whose
+load is a few fF of gates and junctions. In the first drawing every track of
+the lower channel spanned the whole control chain, about 20 um, and the
+chain's columns of series rose to the top track. series carried 8.2 fF of
+wiring, and the gates closed 39.7 ns after join at ss_cold against 15.5 ns
+on the schematic (join, ss_cold, extracted and schematic gate, signoff sim
+of 2026-12-25). The chain now places every device on series next to the
+axis, and series has the lowest track, beside the chain, with a free track
+between it and vss. series carries 4.8 fF, and the gates close in 29.8 ns
+at ss_cold and 15.1 ns at ff_hot (join, extracted gate, signoff run of
+signoff/comparator_gate.toml, 2026-12-25). The pull-up was kept, because a
+later close only moves the join further from the hold edge, and the inputs
+still settle 150 ns before the MSB evaluation.
+
+4.15 Implant between the nfet row's taps and the pfet row
+---------------------------------------------------------
+
+The substrate taps at the ends of the nfet row of comparator_gate first had
+the row's height, so their implant came within 0.35 um of the pfet row's.
+Magic filled the gap, and the KLayout deck found the filled implant
+narrower than 0.38 um at its corners (psdm.2). The taps are now 0.2 um
+shorter than the row.
+
 5. Controller flow
 ==================
 
@@ -819,3 +853,16 @@ the same transistor record (sine, ss_cold, extracted core, 2026-12-25).
 The static block runs do not show the gain that the conversion loses, so the
 loss comes from the ten evaluations and their steps, which a block run of a
 few steps does not reproduce.
+
+6.11 Line weights of the drawn CDAC
+-----------------------------------
+
+The cross-check of Section 6.9 compared each line's measured capacitance
+with its unit count times one lone unit, within 2%. On the drawn CDAC every
+line weighs about 4.6% more, because each unit brings the 1.1 fF of plate
+edge and strip of Section 4.7, and the model and sine benches stopped in
+their top-plate run (ctl_h8 at 133.85 units against 128, sine, ss_cold,
+extracted CDAC, signoff sim of 2026-12-25). The counts are now read against
+the array's mean unit, which must lie between 0.98 and 1.10 lone units, so
+a line with a wrong count still fails. The weights are taken from the
+measurement as before.

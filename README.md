@@ -18,9 +18,9 @@ keeps its boost capacitor charged, and tracks from the falling edge of clock 0
 to that of clock 2 of every frame. The CDAC keeps its common mode at 0.6 V
 through the conversion. The conversion controller is SystemVerilog, run in
 ngspice through d_cosim, and drives the analog blocks through kit standard-cell
-buffers. Every analog block (comparator core, CDAC half, input switch and
-bias) is drawn by a short Magic script, and every bench simulates their
-extracted netlists.
+buffers. Every analog block (comparator core, CDAC half, input switch, bias
+and the gate between the top plates and the comparator) is drawn by a short
+Magic script, and every bench simulates their extracted netlists.
 
 ## 1. Block diagram
 
@@ -41,6 +41,7 @@ The blocks are one SPICE subcircuit a file.
 | Input select and sampling switch | cells/sample_switch.spice, layout/sample_switch.tcl |
 | CDAC half with bottom-plate drivers | cells/cdac_half.spice, layout/cdac_half.tcl |
 | Comparator core (VTC pair, TDC latch, hold latch) | cells/comparator_core.spice, layout/comparator_core.tcl |
+| Comparator input gate (series and shunt TGs, control chain) | cells/comparator_gate.spice, layout/comparator_gate.tcl |
 | Starve bias | cells/bias.spice, layout/bias.tcl |
 | Top level | cells/thole_sar.spice |
 | Controller | rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv |
@@ -76,6 +77,19 @@ The bias is twelve straight 0.35 x 95 um res_high_po segments side by side,
 the 0.5/8 diode and the two 23 um MIMs. The layouts measure 4197 um2 and
 4078 um2 and are shown in doc/sample_switch_layout.png and
 doc/bias_layout.png (signoff run of each configuration, 2026-12-25).
+
+The comparator input gate places its series and shunt TGs in two short rows,
+nfets below and pfets in an n-well above, each row one diffusion
+(topp, series gate, inp, shunt gate, inn, series gate, topn) mirrored about
+the shunt's gate. Each top-plate and input strip joins its partner in the
+other row on one straight metal1 line, with the nfet gates leaving downwards
+and the pfet gates upwards, so no control net runs beside those lines. Every
+track spans the axis symmetrically, and join and series_b rise to the upper
+channel on a pair of metal3 risers, one each side. The control chain sits
+below the lower channel. In the extraction topp and topn each carry 0.87 fF
+of wiring and see the same capacitance to every net, and so do inp and inn.
+The layout measures 361 um2 and is shown in doc/comparator_gate_layout.png
+(signoff run of signoff/comparator_gate.toml, 2026-12-25).
 
 ## 2. Results
 
@@ -181,7 +195,7 @@ The make targets are listed below.
 
 | Target | What it prints | CPU minutes |
 |---|---|---|
-| all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch and bias into build/layout | under 0.5 |
+| all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch, bias and gate into build/layout | under 0.5 |
 | typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
 | corners | the same at tt, ss_cold and ff_hot | 27 |
 | offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 33 |
@@ -189,6 +203,7 @@ The make targets are listed below.
 | cdac | DRC, LVS and extraction of the drawn CDAC half, its top-plate row at every corner and its LVS fault (signoff run of signoff/cdac_half.toml) | under 0.5 |
 | switch | the same for the switch with its resistance row (signoff/sample_switch.toml) | about 1 |
 | bias | the same for the bias with its VTC sensitivity row, the core on its schematic (signoff/bias.toml) | under 0.5 |
+| gate | the same for the comparator gate with its closing row, the top plates and core on their schematics (signoff/comparator_gate.toml) | about 0.5 |
 | testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 21 |
 | model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb and dnl_lsb, with the block figures behind them | 7.6 |
 | sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 10.6 |
