@@ -472,6 +472,29 @@ def sampler_resistance(settings, folder):
     return table
 
 
+# inputs of the hold bench, differential V, as benches/hold.sp steps them
+HOLD_INPUTS = [-1.10, -0.55, 0.0, 0.55, 1.10]
+
+
+def hold_fit(points):
+    """Gain of the held top-plate difference against the input, of
+    (input V, held minus input uV) points at the inputs of HOLD_INPUTS."""
+    if len(points) != len(HOLD_INPUTS):
+        raise ModelError(f"hold: {len(points)} points, {len(HOLD_INPUTS)} expected")
+    for (volts, _), expected in zip(points, HOLD_INPUTS):
+        if abs(volts - expected) > 5e-3:
+            raise ModelError(f"hold: input {volts:.4f} V, {expected} V expected")
+    gain, _ = line_fit([(volts, volts + error * 1e-6) for volts, error in points])
+    if not 0.99 < gain < 1.01:
+        raise ModelError(f"hold: the held difference has a gain of {gain:.5f}")
+    return gain
+
+
+def hold_gain(settings, folder):
+    text = simulate(folder, "hold", bench_deck("benches/hold.sp", settings, folder))
+    return hold_fit(rows(text, "hold_point", len(HOLD_INPUTS), "hold"))
+
+
 def top_plate_deck(settings, ports, unit):
     """AC runs of the CDAC half as the converter loads it: the top plate's
     capacitance with the comparator joined and apart, then with VREF as the
@@ -586,10 +609,11 @@ def full_scale(settings, cdac):
 # Model
 # ---------------------------------------------------------------------------
 
-def parameter_file(settings, units, cdac, table, vtc, noise, sigma):
+def parameter_file(settings, units, cdac, table, vtc, noise, sigma, hold):
     lines, fixed, _ = units
     values = [
         ("real", "VREF", f"{settings['vref']:.6g}"),
+        ("real", "HOLD_GAIN", f"{hold:.7f}"),
         ("real", "FCLK", f"{settings['fclk']:.9g}"),
         ("real", "TEMP_KELVIN", f"{settings['temp'] + 273.15:.6g}"),
         ("real", "SOURCE_OHM", f"{SOURCE_OHM:.6g}"),
@@ -718,10 +742,11 @@ def bench(settings):
         noise = figures(simulate(folder, "noise", bench_deck("benches/noise.sp", settings, folder)),
                         ["td_ns", "vn_mv"], "noise")
         table = sampler_resistance(settings, folder)
+        hold = hold_gain(settings, folder)
         cdac = top_plate(settings, folder, ports, units)
 
         (folder / "model_params.svh").write_text(
-            parameter_file(settings, units, cdac, table, vtc, noise["vn_mv"], sigma))
+            parameter_file(settings, units, cdac, table, vtc, noise["vn_mv"], sigma, hold))
         build(MODEL_SOURCES, folder / "model.vvp", [folder])
 
         fullscale = full_scale(settings, cdac)
@@ -767,6 +792,7 @@ def bench(settings):
         ("vn_mv", noise["vn_mv"], ".4f"),
         ("ron_max_ohm", max(table), ".1f"),
         ("ron_min_ohm", min(table), ".1f"),
+        ("hold_gain_ppm", (hold - 1) * 1e6, ".0f"),
         ("unit_ff", cdac["unit"] * 1e15, ".3f"),
         ("ct_pf", cdac["ct"] * 1e12, ".4f"),
         ("cp_ratio", cdac["parasitic"] / cdac["ct"], ".5f"),

@@ -106,8 +106,9 @@ def bench(settings):
     try:
         vtc = model.comparator(settings, folder)
         table = model.sampler_resistance(settings, folder)
+        hold = model.hold_gain(settings, folder)
         (folder / "model_params.svh").write_text(
-            model.parameter_file(settings, units, cdac, table, vtc, 0.0, sigma))
+            model.parameter_file(settings, units, cdac, table, vtc, 0.0, sigma, hold))
         model.build(model.MODEL_SOURCES, folder / "model.vvp", [folder])
 
         # Frame 0 starts from reset on both sides and is dropped.

@@ -452,6 +452,34 @@ When the top level's reference was renumbered to design note 1.12, the patch
 kept 1.11, and patch -p1 rejected its only hunk on a copy of the worktree,
 so the fault could not be planted. The context now reads 1.12.
 
+3.22 Solver and step bound of the converter decks
+-------------------------------------------------
+
+With every analog block extracted, a converter run carries several times
+the devices of the schematic, and the converter decks took most of the CI
+time. ngspice's KLU solver factors these matrices in about half the time of
+its default sparse solver. adc_dc, fullscale, powerup and adc_sine now run
+with KLU and a 5 ns step bound. adc_dc gave the same codes at tt and
+ss_cold with residues within 0.006 LSB, the same power and slowest VALID as
+with a 1 ns bound, in 75 to 85% of the time (adc_dc, tt and ss_cold,
+extracted blocks, signoff sim of 2026-12-25 with each deck). At ss_cold the
+sine deck read a third harmonic of -73.86 against -74.44 dBc and the same
+SNDR and model gap, in 13.7 CPU minutes, about half the time, and with the
+gate_join_select fault planted it still read -68.79 dBc (sine, ss_cold,
+signoff sim of 2026-12-26 with each deck). A reltol of 1e-4 moved the
+adc_dc residues at ss_cold by at most 0.004 LSB and took 1.9 times as long
+(adc_dc, ss_cold, signoff sim of 2026-12-26), so the default is kept. The
+testmode deck keeps the default solver, because KLU was not compared on it.
+
+3.23 Attempt records of an out-of-reach row
+-------------------------------------------
+
+The two switch stress rows first named their three attempts by design-note
+section in out_of_reach, and the CI run of 2026-12-25 stopped both rows
+with an error: signoff reads each entry as a file, and three different
+files must exist. Each attempt is now a short record of its own in
+doc/attempts/, with the change, the run and the figure.
+
 4. Layout
 =========
 
@@ -866,3 +894,33 @@ extracted CDAC, signoff sim of 2026-12-25). The counts are now read against
 the array's mean unit, which must lie between 0.98 and 1.10 lone units, so
 a line with a wrong count still fails. The weights are taken from the
 measurement as before.
+
+6.12 Charge of the switch at the hold edge
+------------------------------------------
+
+After the drawn CDAC and the comparator gate came in, the model_far_agreement
+row read one far level at ss_cold: level 2 converted to 993 on transistors,
+0.251 LSB from its transition, and to 994 in the model (model, ss_cold,
+extracted blocks, CI run of 2026-12-25). The top plates of an adc_dc run at
+ss_cold, written out at 1 ns, show where the 0.06% lies. 10 ns after the
+hold edge, before the comparator joins, the plate difference of level 2 is
+0.555 mV short of the 1.12 V input, and that of level 1 0.559 mV short of
+-1.14 V, while the steps of the ten decisions agree with the measured line
+weights to 0.1 LSB in sum (adc_dc, ss_cold, extracted blocks, signoff sim of
+2026-12-26). The switch's channel and gate charge leave the plate at the
+hold edge in a share that grows with the sample, which the model did not
+carry; the plate error tables of Section 6.10 were read after a return step
+and an evaluation and did not isolate it.
+
+The model bench now runs benches/hold.sp: both switches, both CDAC halves in
+their reset state and the comparator apart, five inputs from -1.1 to +1.1 V,
+the difference read 100 ns after each hold edge. The held difference is
+475 ppm short at ss_cold (-476, -569 and -666 ppm at ss_cold, tt and ff_hot),
+and the model scales its held sample by that gain (HOLD_GAIN). The DC codes
+now agree on every level at ss_cold and ff_hot and within 1 LSB at tt, with
+no far mismatch at any corner (model, each corner, extracted blocks, signoff
+sim of 2026-12-26). On the 16-frame sine at ss_cold the model's SNDR moved
+from 63.74 to 60.87 dB against 61.95 dB on transistors, a gap of 1.08 dB: 14
+of the 16 codes agree, and the two that differ lie 0.008 and 0.046 LSB from
+a transition on transistors (sine, ss_cold, signoff sim of 2026-12-26). The
+model_sine_agreement row stays unmet with this as its fourth attempt.

@@ -146,12 +146,14 @@ module top_plate #(
 
     // The comparator's input joins the plate only after the hold, with the
     // charge it kept at the common level since the last conversion, so the
-    // sample takes the plate without it and the steps the whole plate.
+    // sample takes the plate without it and the steps the whole plate. The
+    // switch's charge at the hold edge takes a share of the sample that
+    // grows with it, HOLD_GAIN from a block run of both switches.
     always @(negedge tracking) begin
         settle();
         held        = plate + noisy * $sqrt(BOLTZMANN * TEMP_KELVIN / sampled_farad)
                                       * $dist_normal(seed, 0, 1000000) * 1.0e-6;
-        held        = VREF / 2.0 + (held - VREF / 2.0) * sampled_farad / total_farad;
+        held        = VREF / 2.0 + (held - VREF / 2.0) * HOLD_GAIN * sampled_farad / total_farad;
         bottom_held = bottom;
         top         = held;
     end

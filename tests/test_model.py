@@ -289,6 +289,39 @@ class Fits(unittest.TestCase):
             model.regeneration_fit(points)
 
 
+class Hold(unittest.TestCase):
+    # a held difference 500 ppm short of its input, 13 uV below zero
+    POINTS = [(volts, -500 * volts - 13) for volts in model.HOLD_INPUTS]
+
+    def test_gain(self):
+        self.assertAlmostEqual(model.hold_fit(self.POINTS), 0.9995, places=9)
+
+    def test_gain_above_one(self):
+        points = [(volts, 500 * volts) for volts in model.HOLD_INPUTS]
+        self.assertAlmostEqual(model.hold_fit(points), 1.0005, places=9)
+
+    def test_bench_log(self):
+        text = "\n".join(["hold_point 0 -1.1 484.77", "hold_point 1 -0.55 329.3", "hold_point 2 0 -13",
+                          "hold_point 3 0.55 -363.2", "hold_point 4 1.1 -475.91"])
+        points = model.rows(text, "hold_point", len(model.HOLD_INPUTS), "hold")
+        self.assertAlmostEqual(model.hold_fit(points), 1 - 475.2e-6, delta=1e-6)
+
+    def test_input_off_its_point_fails(self):
+        points = list(self.POINTS)
+        points[1] = (-0.5, 0.0)
+        with self.assertRaises(model.ModelError):
+            model.hold_fit(points)
+
+    def test_missing_point_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.hold_fit(self.POINTS[:4])
+
+    def test_gain_out_of_range_fails(self):
+        points = [(volts, 2e4 * volts) for volts in model.HOLD_INPUTS]
+        with self.assertRaises(model.ModelError):
+            model.hold_fit(points)
+
+
 class Setup(unittest.TestCase):
     def test_matching_constant(self):
         with tempfile.TemporaryDirectory() as folder:
