@@ -203,10 +203,8 @@ runs named in Section 4.
 
 The findings have benches of their own, which run in CI at every corner
 unless the table says otherwise. The figures below are from the CI run
-(``.ci/run`` on a clean clone of main) of 2026-12-25 on commit 6c322c1, which
-repeats every figure of the CI run before it on the same day and adds the
-rows of R18 and of the controller's clock. The comparator core is
-the extracted layout in every bench, and the other blocks are schematics.
+(``.ci/run`` on a clean clone of main) of 2026-12-26 on commit 4724250, in
+which every analog block is its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -251,33 +249,33 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - R4
      - Select and sampling TG in series, 0 to 1.2 V, worst ohm (switch)
      - at most 300
-     - 139.7
-     - 273.8
-     - 113.0
+     - 146.7
+     - 290.2
+     - 118.1
    * - R4
      - Top-plate droop over a 4.6 us hold, mV (switch)
      - at most 0.234
-     - 0.0009
-     - 0.0006
-     - 0.0277
+     - 0.108
+     - 0.107
+     - 0.136
    * - R4
      - Tracking distortion, 99 kHz full-scale sine, dBc (tracking)
      - at most -70
      - not in CI
-     - -73.2
+     - -73.05
      - not in CI
    * - R5, R13
-     - Top-plate parasitic over C_T, core as load (cdac_step)
+     - Top-plate parasitic over C_T (cdac_step)
      - at most 0.025
-     - 0.0205
-     - 0.0175
-     - 0.0245
+     - 0.0153
+     - 0.0132
+     - 0.0182
    * - R5, R13
      - Codes at -1.164 V and +1.164 V (fullscale)
      - not 0, not 1023
-     - 4, 1019
-     - 6, 1017
-     - 2, 1021
+     - 10, 1013
+     - 11, 1012
+     - 10, 1014
    * - R11
      - First code after power-up against the same level later, LSB (powerup)
      - at most 1
@@ -287,9 +285,9 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - R11
      - Boosted gate after a 1 ms hold against one frame, mV (hold_idle)
      - at most 10
-     - 0.022
-     - 0.156
-     - 0.015
+     - 0.118
+     - 0.692
+     - 1.268
    * - R11
      - First code after 1 ms of idle against the next conversion, LSB
        (idle, outside CI)
@@ -300,15 +298,15 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - R12
      - Largest thin-oxide drain-source voltage, V (stress)
      - at most 1.98
-     - 1.818
-     - 1.694
-     - 2.000 (missed)
+     - 1.817
+     - 1.636
+     - 1.995 (missed)
    * - R12
      - Largest thin-oxide gate-channel voltage, V (stress)
      - at most 1.98
-     - 1.826
-     - 1.705
-     - 2.007 (missed)
+     - 1.819
+     - 1.652
+     - 2.003 (missed)
    * - R14
      - Unresolved decisions in 90 (adc_dc)
      - 0
@@ -318,15 +316,16 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - R14
      - Slowest clock edge to VALID, ns (adc_dc)
      - at most 178.5
-     - 31.1
-     - 129.7
-     - 15.0
+     - 30.6
+     - 128.4
+     - 15.2
    * - R16
-     - Current between the pin pairs, uA, two samples (testmode)
+     - Current into the idle pin pair at a change of mode, uA, two samples
+       (testmode)
      - at most 100
-     - 29.2, 29.2
-     - 13.9, 13.9
-     - 65.0, 65.2
+     - 16.9, 16.6
+     - 10.8, 11.4
+     - 17.9, 17.9
    * - own
      - Systematic offset of the core, no mismatch, mV (offset)
      - at most 0.5
@@ -336,9 +335,9 @@ the extracted layout in every bench, and the other blocks are schematics.
    * - own
      - Dip of the bias node during evaluations, mV (adc_dc)
      - no limit
-     - 21.9
-     - 13.6
-     - 28.7
+     - 20.9
+     - 13.2
+     - 27.6
    * - R18
      - Controller bench failures, reset released at an edge among them (logic)
      - 0
@@ -350,7 +349,7 @@ the extracted layout in every bench, and the other blocks are schematics.
      - at most 3 at ff_hot
      -
      -
-     - 0.52
+     - 0.43
    * - own
      - Unresolved decisions, controller clock 1.6 ns behind CLK (adc_dc)
      - 0 at ff_hot
@@ -363,13 +362,39 @@ the extracted layout in every bench, and the other blocks are schematics.
      - 1.02
      -
      -
+   * - R25
+     - Levels whose codes differ more than 0.25 LSB from a transition
+       (model)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - R26
+     - Third harmonic through the conversion, 87.5 kHz sine, dBc (sine)
+     - at most -72
+     -
+     - -73.86
+     -
+   * - R26
+     - Model SNDR against the transistors' on the same record, dB (sine)
+     - at most 0.5
+     -
+     - 1.08 (missed)
+     -
 
 The noise figure integrates the input-referred density of the two discharge
 channels from 100 Hz to 1/(2 t_d), with t_d the zero-input discharge time
 (19.8 ns at tt). The detectors and the latch are left out, and ngspice has no
 periodic noise analysis, so the figure is an estimate. The tracking bench
 runs at ss_cold only in CI, where the sampling path has its highest
-resistance.
+resistance. On the drawn switch the droop reads 0.11 to 0.14 mV, against
+under 0.03 mV on the schematic, and the boosted gate after a 1 ms hold moves
+by up to 1.3 mV against 0.16 mV. Both stay within their limits. The droop
+on the drawn switch is almost all one step of 0.106 mV at tt, when the input
+falls by 0.6 V 50 ns after the hold edge, which is a feedthrough of about
+1.8 fF from the input pin to the top plate through the open switch and its
+wiring (switch, tt, top plate written out, signoff sim of 2026-12-26). Over
+the rest of the 4.6 us the top plate moves by under 1 uV.
 
 The idle bench runs the whole converter through 1 ms of idle with the clock
 running and SOC low, then converts. Its figure is from ``make idle`` (signoff
@@ -556,7 +581,8 @@ which is not built either.
        of mV, where the limit equals the supply.
      - minor
      - Both rows carry out_of_reach with the three attempts of design notes
-       Sections 1.6 to 1.9, and stay printed as unmet.
+       Sections 1.6 to 1.9, each recorded in doc/attempts, and stay printed
+       as unmet.
      - stress, every corner; signoff/pending
    * - R25
      - The model agrees with the transistors to exactly 1 LSB, and no bench
@@ -565,7 +591,9 @@ which is not built either.
      - adc_dc prints the residue at decision 10. The model runs its DC set
        without noise and prints its own residues, and a code difference
        counts only more than 0.25 LSB from a transition (design notes,
-       Section 3.18).
+       Section 3.18). The model scales its held sample by the share that
+       the switch's charge leaves at the hold edge, measured in a block run
+       of both switches (Section 6.12).
      - model_far_agreement, every corner
    * - R26
      - A near-Nyquist sine through the converter read its third harmonic at
@@ -577,4 +605,77 @@ which is not built either.
        floating source strip, made -71.8 dBc (design notes, Section 1.12).
        The model joins its comparator after the hold in the same way.
      - conversion_distortion and model_sine_agreement at ss_cold, the
-       latter pending with three attempts (design notes, Section 6.10)
+       latter pending with four attempts (design notes, Sections 6.10 and
+       6.12)
+
+The table below gives the figures behind each fix. After is the CI run of
+2026-12-26 on commit 4724250 with every analog block extracted, and before
+is named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 26 26
+
+   * - Finding
+     - Figure (bench)
+     - Before
+     - After
+   * - R22
+     - CPU minutes of a clean-clone CI run (all benches, faults, builds)
+     - about 232 (CI run of 2026-12-25 on commit 7a56d09, schematic switch,
+       CDAC and bias)
+     - 194.1, from the CPU time of the whole run, with every block drawn
+   * - R22
+     - adc_dc at tt, the run of make typ
+     - 729 s (clean clone, 2026-12-25)
+     - 408 s
+   * - R23
+     - Converter power at ff_hot (adc_dc)
+     - 22.86 uW (CI run of 2026-12-25 on commit 6c322c1)
+     - 13.49 uW
+   * - R23
+     - Current of one switch in hold at ff_hot (hold_current, outside CI)
+     - 2.67 uA (schematic, signoff sim of 2026-12-25)
+     - 1.2 nA (extracted switch before the ramped select gates, signoff
+       sim of 2026-12-25)
+   * - R23
+     - Largest current into the idle pin pair at a change of mode
+       (testmode, two samples a corner)
+     - 414 uA at ff_hot (drawn switch before the ramped select gates,
+       signoff sim of 2026-12-25)
+     - 17.9 uA at ff_hot, 16.9 at tt, 11.4 at ss_cold
+   * - R23, R24
+     - Largest drain-source and gate-channel voltage of a thin-oxide device
+       at ff_hot (stress)
+     - 2.0004 and 2.007 V (schematic switch, 2026-12-25)
+     - 1.9954 and 2.0027 V, unmet and out of reach
+   * - R25
+     - Levels whose codes differ away from a transition (model)
+     - 1 at ss_cold (CI run of 2026-12-25, before the hold gain)
+     - 0 at every corner, codes equal at ss_cold and ff_hot
+   * - R26
+     - Third harmonic through the conversion at ss_cold (sine)
+     - -65.2 dBc (the review's run, 64 points)
+     - -73.86 dBc
+   * - R26
+     - Model SNDR against the transistors' on the same record (sine)
+     - 1.79 dB (signoff sim of 2026-12-25, before the hold gain)
+     - 1.08 dB, unmet
+   * - drawn
+     - Top-plate parasitic over C_T at tt, ss_cold, ff_hot (cdac_step)
+     - 0.0151, 0.0130, 0.0179 (extracted CDAC, schematic switch, signoff
+       sim of 2026-12-25)
+     - 0.0153, 0.0132, 0.0182
+   * - drawn
+     - Codes at -1.164 V and +1.164 V at ff_hot (fullscale)
+     - 6 and 1017 (extracted CDAC, signoff sim of 2026-12-25)
+     - 10 and 1014
+   * - drawn
+     - Sampling path resistance at ss_cold (switch), tracking distortion at
+       ss_cold (tracking)
+     - 273.8 ohm, -73.2 dBc (schematic switch, CI run of 2026-12-25)
+     - 290.2 ohm, -73.05 dBc
+   * - drawn
+     - Model DNL and INL at tt (model)
+     - 0.19 and 0.16 LSB (schematic CDAC, CI run of 2026-12-25)
+     - 0.28 and 0.40 LSB

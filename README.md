@@ -94,30 +94,36 @@ The layout measures 361 um2 and is shown in doc/comparator_gate_layout.png
 ## 2. Results
 
 The table below gives every figure from the CI run (`.ci/run` on a clean
-clone of main) of 2026-12-25 on commit 6c322c1. The comparator core is the
-extracted layout in every bench, and the switch, CDAC and bias are schematics
-with junction areas and estimated wire loads. The model rows come from the
-real-number model with this corner's parameters. Offset sigma is taken over
-30 fixed-seed mismatch samples a corner.
+clone of main) of 2026-12-26 on commit 4724250. Every analog block is its
+extracted layout (capacitance only) in every bench, and the top level and
+kit buffers are schematics. The model rows come from the real-number model
+with this corner's parameters. Offset sigma is taken over 30 fixed-seed
+mismatch samples a corner.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Comparator offset sigma | offset | at most 3 (stretch 1.5) | 1.169 | 1.171 | 1.168 | mV |
+| Comparator offset sigma | offset | at most 3 (stretch 1.5) | 1.170 | 1.169 | 1.165 | mV |
 | Comparator offset with no mismatch | offset | at most 0.5 | 0.068 | 0.049 | 0.088 | mV |
 | 1 mV decided correctly, both signs | decide | 1 | 1 | 1 | 1 | |
 | Clock edge to valid at 1 mV | decide | at most 178.5 | 29.9 | 124.7 | 14.6 | ns |
-| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.37 | 0.39 | 0.52 | LSB |
+| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.52 | 0.39 | 0.43 | LSB |
 | Unresolved decisions, all conversions | adc_dc | 0 | 0 | 0 | 0 | |
-| Slowest clock edge to valid, all decisions | adc_dc | at most 178.5 | 31.1 | 129.7 | 15.0 | ns |
-| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 8.25 | 7.15 | 22.86 | uW |
-| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0, 0 | 0, 0 | 0, 0 | mV |
+| Slowest clock edge to valid, all decisions | adc_dc | at most 178.5 | 30.6 | 128.4 | 15.2 | ns |
+| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 9.25 | 8.12 | 13.49 | uW |
+| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0.25, 0.25 | 0.25, 0 | 0.25, 0.25 | mV |
+| Current into the idle pin pair at a change of mode, two samples | testmode | at most 100 | 16.9, 16.6 | 10.8, 11.4 | 17.9, 17.9 | uA |
 | Comparator input-referred noise (estimate from .noise) | noise | at most 0.3 | 0.168 | 0.121 | 0.206 | mV |
-| Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 4 / 1019 | 6 / 1017 | 2 / 1021 | |
-| Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.2 | | dBc |
-| Code error, controller clock 1.6 ns behind CLK | adc_dc | at most 3 at ff_hot | | | 0.52 | LSB |
-| SNDR, 99.8 kHz sine at full scale minus 1 dB (model) | model | at least 56 (stretch 59) | 60.83 | 60.93 | 60.60 | dB |
-| Model against transistors, DC code set | model | at most 1 | 1 | 1 | 1 | LSB |
-| DNL / INL of the model, ramp histogram | model | DNL at most 0.5 at tt | 0.19 / 0.16 | 0.16 / 0.14 | 0.19 / 0.16 | LSB |
+| Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 10 / 1013 | 11 / 1012 | 10 / 1014 | |
+| Top-plate parasitic over C_T | cdac_step | at most 0.025 | 0.0153 | 0.0132 | 0.0182 | |
+| Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.05 | | dBc |
+| Third harmonic through the conversion, 87.5 kHz sine, 16 frames | sine | at most -72 | | -73.86 | | dBc |
+| Largest drain-source / gate-channel voltage, thin oxide | stress | at most 1.98 (unmet) | 1.817 / 1.819 | 1.636 / 1.652 | 1.995 / 2.003 | V |
+| Code error, controller clock 1.6 ns behind CLK | adc_dc_late | at most 3 at ff_hot | | | 0.43 | LSB |
+| SNDR, 99.8 kHz sine at full scale minus 1 dB (model) | model | at least 56 (stretch 59) | 60.55 | 60.46 | 60.18 | dB |
+| Model against transistors, DC code set | model | at most 1 | 1 | 0 | 0 | LSB |
+| Levels whose codes differ more than 0.25 LSB from a transition | model | 0 | 0 | 0 | 0 | |
+| Model SNDR against the transistors' on the 16-frame sine | sine | at most 0.5 (unmet) | | 1.08 | | dB |
+| DNL / INL of the model, ramp histogram | model | DNL at most 0.5 at tt | 0.28 / 0.40 | 0.28 / 0.29 | 0.31 / 0.39 | LSB |
 
 The controller's own figures from the same run are below. The flow's figures
 are the worse of its slow and fast corners, with a 5% derate.
@@ -132,23 +138,25 @@ are the worse of its slow and fast corners, with a 5% derate.
 | Clock insertion delay, ss corner | flow | at most 1.1 | 1.02 | ns |
 
 The power at ss_cold and ff_hot is printed by the same run but judged only at
-tt. At ff_hot about 9.4 uW of it is leakage of the select gate drivers of the
-two switches, from an operating point of one switch (design notes, 1.8). The figures of the block benches and of the review findings are
-in Section 4 of doc/design_review.rst.
+tt. At ff_hot it was 22.86 uW in the CI run of 2026-12-25 on commit 6c322c1,
+when the select drivers' pfets leaked (design notes, Section 1.11). The
+figures of the block benches and of the review findings are in Sections 4
+and 6 of doc/design_review.rst.
 
-The core's own configuration, `signoff run signoff/comparator_core.toml` in
-the same CI run, gives SIGNOFF PASS: zero errors in the kit's KLayout deck and in
-Magic's full rules, an LVS match in netgen, and the 1 mV decision of the
-extracted core met at all three corners. The undrawn bias that feeds the core
-in its decide bench is included there as a schematic.
+Each drawn block has a configuration of its own, and each gave SIGNOFF PASS
+in the same CI run: zero errors in the kit's KLayout deck and in Magic's
+full rules, an LVS match in netgen, and the block's own row on its
+extraction at all three corners. Its neighbours are schematics in those
+runs. The table gives the row's worst figure and the block's area and
+extracted wiring.
 
-The CDAC half's own configuration, `make cdac` of 2026-12-25 (signoff run of
-signoff/cdac_half.toml), gives SIGNOFF PASS with the same checks and a
-top-plate parasitic of 0.0139, 0.0120 and 0.0165 of C_T at tt, ss_cold and
-ff_hot on the extracted CDAC, loaded by the schematics of the switch, core
-and bias. With the extracted core as load, cdac_step reads 0.0151, 0.0130
-and 0.0179, and fullscale codes 6 and 1017 at ff_hot (signoff sim of each
-bench on 2026-12-25), as listed in Sections 4.4 and 5 of doc/datasheet.rst.
+| Block | Own row | Limit | Worst figure | Area, um2 | Wiring, fF |
+|---|---|---|---|---|---|
+| comparator_core | 1 mV decided correctly, both signs | 1 | 1 | 2628 | 397 |
+| cdac_half | top-plate parasitic over C_T | at most 0.025 | 0.0165 (ff_hot) | 19424 | 2168 |
+| sample_switch | sampling path resistance | at most 300 ohm | 290.2 (ss_cold) | 4197 | 648 |
+| bias | VTC relative sensitivity | at least 10 1/V | 14.6 (ff_hot) | 4078 | 119 |
+| comparator_gate | series gates closed after join | at most 60 ns | 29.8 (ss_cold) | 361 | 37 |
 
 ## 3. Pins
 
@@ -269,12 +277,15 @@ and signoff runs the planted faults after the spec check.
 
 ## 6. Open items
 
-Every part of the specification is built. Two own rows are measured misses
-and stand in signoff/pending: the drain-source and gate-channel stress of
-the switch's thin-oxide devices at ff_hot, where the limit equals the supply
-and a few devices see 20 to 27 mV more. Three attempts at each are recorded
-in doc/design_notes.rst (Sections 1.6 to 1.9). The model agrees with the
-transistors to exactly 1 LSB, the limit, at every corner.
+Every part of the specification is built, and every locked row is met. Three
+own rows are measured misses and stand in signoff/pending. The drain-source
+and gate-channel stress of the switch's thin-oxide devices at ff_hot read
+1.995 V and 2.003 V against 1.98 V, which equals the supply there. Both rows
+are out of reach with their three recorded attempts in doc/attempts. The
+model's SNDR on the 16-frame sine at ss_cold lies 1.08 dB from the
+transistors' against 0.5 dB. 14 of the 16 codes agree, and the two that
+differ lie within 0.05 LSB of a transition on transistors (design notes,
+Sections 6.10 and 6.12).
 
 The first conversion after 1 ms of idle is run by `make idle` outside CI. In
 its run of 2026-12-25 at ff_hot it read the same code as the conversion after
