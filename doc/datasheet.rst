@@ -42,9 +42,10 @@ standard-cell buffers on the analog supply.
 1.2 Blocks
 ----------
 
-The table lists each block with its netlist and the form in which the
-benches of this datasheet simulate it. Schematics carry junction areas and
-estimated wire loads.
+Every analog block is simulated as its extracted layout, with the
+capacitance of its wiring and no wire resistance. The top level and the kit
+buffers are schematics. The table lists each block with its netlist and the
+form in which the benches of this datasheet simulate it.
 
 .. list-table::
    :header-rows: 1
@@ -61,10 +62,10 @@ estimated wire loads.
      - Extracted layout (capacitance only), drawn by layout/comparator_gate.tcl
    * - Starve bias
      - cells/bias.spice
-     - Schematic
+     - Extracted layout (capacitance only), drawn by layout/bias.tcl
    * - Input select and sampling switch
      - cells/sample_switch.spice
-     - Schematic
+     - Extracted layout (capacitance only), drawn by layout/sample_switch.tcl
    * - CDAC half with bottom-plate drivers
      - cells/cdac_half.spice
      - Extracted layout (capacitance only), drawn by layout/cdac_half.tcl
@@ -302,15 +303,23 @@ sets. VREF and the clock come from the testbench at each corner.
 -------------------------
 
 Unless a table says otherwise, the figures come from the CI run of
-2026-12-25 on commit 6c322c1 (``.ci/run`` on a clean clone of main). The netlist column names
-what was simulated:
+2026-12-26 on commit 4724250 (``.ci/run`` on a clean clone of main), in which
+every analog block is simulated as its extracted layout. The run ended
+SIGNOFF OPEN for the converter, with only the rows of Section 11 unmet, and
+SIGNOFF PASS for each of the five block configurations. The netlist column
+names what was simulated:
 
-- core: the extracted comparator core with the bias schematic,
-- converter: the extracted core with the switch, CDAC, bias and kit buffers
-  as schematics, and the controller RTL where the bench runs it,
-- drawn: the same with the extracted CDAC half, in the runs of 2026-12-25
-  that a table names,
-- schematic: schematics alone,
+- core: the extracted comparator core and bias,
+- switch: the extracted input select and sampling switch with its kit
+  buffers,
+- path: the extracted switch, CDAC half, bias and core, without the
+  comparator input gate and the controller,
+- converter: every analog block extracted, the kit buffers from their SPICE
+  netlists, and the controller RTL where the bench runs it,
+- block: the own run of a block configuration, with that block extracted
+  (Section 4.7),
+- partial: the extracted core with the other blocks as schematics, in the
+  older runs of 2026-12-25 that a table names,
 - model: the real-number SystemVerilog model.
 
 Offset sigma is taken over 30 fixed-seed mismatch samples a corner. A row
@@ -337,9 +346,9 @@ The converter figures are listed below.
    * - Code error, eight DC levels after gain and offset removal
      - adc_dc
      - 2 at tt, 3 at every corner
-     - 0.37
-     - 0.39
      - 0.52
+     - 0.39
+     - 0.43
      - LSB
      - converter
    * - Unresolved decisions in 90
@@ -353,24 +362,33 @@ The converter figures are listed below.
    * - Slowest clock edge to VALID, all decisions
      - adc_dc
      - 178.5
-     - 31.1
-     - 129.7
-     - 15.0
+     - 30.6
+     - 128.4
+     - 15.2
      - ns
      - converter
    * - Codes at -1.164 V and +1.164 V
      - fullscale
      - not 0, not 1023
-     - 4, 1019
-     - 6, 1017
-     - 2, 1021
+     - 10, 1013
+     - 11, 1012
+     - 10, 1014
      -
      - converter
    * - Tracking distortion, 99 kHz full-scale sine
      - tracking
      - -70
      -
-     - -73.2
+     - -73.05
+     -
+     - dBc
+     - path
+   * - Conversion distortion, third harmonic of a 16-frame 87.5 kHz sine at
+       full scale minus 1 dB, read as code plus the residue at decision 10
+     - sine
+     - -72
+     -
+     - -73.86
      -
      - dBc
      - converter
@@ -389,61 +407,99 @@ The converter figures are listed below.
      -
      - 0
      - LSB
-     - converter
+     - partial
    * - SNDR, near-Nyquist sine (99.8 kHz, full scale minus 1 dB)
      - model
      - 56 (stretch 59)
-     - 60.83
-     - 60.93
-     - 60.60
+     - 60.55
+     - 60.46
+     - 60.18
      - dB
      - model
    * - Model against transistors, DC code set
      - model
      - 1
      - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - LSB
+     - converter, model
+   * - DC levels whose codes differ with the transistor residue more than
+       0.25 LSB from a transition
      - model
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - converter, model
+   * - Model SNDR against the transistors' on the 16-frame sine record
+     - sine
+     - 0.5
+     -
+     - 1.08
+     -
+     - dB
+     - converter, model
+   * - Hold gain, held top-plate difference against the input, less 1
+     - model
+     -
+     - -569
+     - -476
+     - -666
+     - ppm
+     - converter
    * - DNL, ramp histogram of 32 hits a code
      - model
      - 0.5 at tt
-     - 0.19
-     - 0.16
-     - 0.19
+     - 0.28
+     - 0.28
+     - 0.31
      - LSB
      - model
    * - INL, ramp histogram of 32 hits a code
      - model
      -
-     - 0.16
-     - 0.14
-     - 0.16
+     - 0.40
+     - 0.29
+     - 0.39
      - LSB
      - model
 
 The idle figure is from its run of 2026-12-25 at ff_hot outside CI, on the
 switch before its sampling devices were folded. Tracking distortion is judged
-at ss_cold only, where the sampling path has its highest resistance.
+at ss_cold only, where the sampling path has its highest resistance. The
+third harmonic of the converter is largest at ss_cold, so the sine bench runs
+there only. It runs the transistor record and the model's record of the same
+16 frames, both without device noise, and the SNDR of the two must agree
+within 0.5 dB. They read 61.95 dB on transistors and 60.87 dB in the model,
+which misses the limit (Section 11).
 
 The model figures come from the model bench of the same CI run. At each
-corner it simulates the extracted core (VTC gain, offset and regeneration),
-the sampling path (resistance against input voltage), the top plate with the
-core as its load (C_T and Cp) and the comparator noise (.noise), writes
-these into the model, and runs the model's sine, ramp and DC records in
-Icarus with the controller RTL in the loop. The noise of the model is the
-.noise estimate of Section 8, drawn from a fixed seed. The DNL and INL of the
-ramp are dominated by that noise, and read 0.09 LSB of DNL with the noise
-set to zero (model bench, tt, signoff sim of 2026-12-25). The agreement is
-the largest code difference from the transistor DC set that the model bench
-runs itself at the same corner.
+corner it simulates the extracted blocks for the comparator core (VTC gain,
+offset and regeneration), the sampling path (resistance against input
+voltage), the held sample of both switches (hold gain), the top plate with
+the comparator joined and apart (C_T, Cp and the comparator's share) and the
+comparator noise (.noise). It writes these into the model and runs the
+model's sine, ramp and DC records in Icarus with the controller RTL in the
+loop. The hold gain is read 100 ns after each hold edge over five inputs from
+-1.1 to +1.1 V, and the model scales its held sample by it, because the
+charge that the switch takes at the hold edge grows with the sample (design
+notes, Section 6.12). The noise of the model is the .noise estimate of
+Section 8, drawn from a fixed seed. The DNL and INL of the ramp are dominated
+by that noise. With the noise set to zero the DNL read 0.09 LSB (model bench,
+tt, signoff sim of 2026-12-25). The agreement is the largest code
+difference from the transistor DC set that the model bench runs itself at
+the same corner, with both sides noiseless. A level that converts to another
+code within 0.25 LSB of a transition on transistors counts there but not in
+the row of far levels.
 
 4.3 Comparator
 --------------
 
 The comparator figures are listed below. The VTC gain and channel delay rows
-come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt).
+come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt), and
+the other rows from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -460,9 +516,9 @@ come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt).
    * - Input offset sigma before trim
      - offset
      - 3 (stretch 1.5)
+     - 1.170
      - 1.169
-     - 1.171
-     - 1.168
+     - 1.165
      - mV
      - core
    * - Input offset with no mismatch
@@ -528,7 +584,7 @@ come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt).
      -
      -
      - ps/mV
-     - core
+     - partial
    * - Channel delay at zero input, clock edge to X at VDD/2
      - vtc_curve
      -
@@ -536,7 +592,7 @@ come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt).
      -
      -
      - ns
-     - core
+     - partial
    * - Clock edge to VALID at zero input, steady clocking
      - vtc_curve
      -
@@ -544,7 +600,7 @@ come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt).
      -
      -
      - ns
-     - core
+     - partial
    * - Clock edge to VALID at zero input, first decision from rest
      - vtc_curve
      -
@@ -552,7 +608,7 @@ come from ``make plots`` of 2026-12-25 (signoff sim of vtc_curve at tt).
      -
      -
      - ns
-     - core
+     - partial
 
 The first decision from the operating point is slower than the decisions
 that follow it, because the internal nodes of the discharge channels start
@@ -568,10 +624,7 @@ case. The VTC curve of Section 10 shows steady clocking.
 4.4 Sampling path and CDAC
 --------------------------
 
-The figures of the sampling path and the CDAC are listed below. C_T, the
-top-plate parasitic and the G8 settling time come from signoff sim of
-cdac_step at the three corners on 2026-12-25 with the extracted CDAC half and
-core, and the other figures from the CI run.
+The figures of the sampling path and the CDAC are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -588,27 +641,27 @@ core, and the other figures from the CI run.
    * - Select and sampling TG in series, worst over 0 to 1.2 V
      - switch
      - 300
-     - 139.7
-     - 273.8
-     - 113.0
+     - 146.7
+     - 290.2
+     - 118.1
      - ohm
-     - schematic
+     - switch
    * - Top-plate droop over a 4.6 us hold
      - switch
      - 0.234
-     - 0.0009
-     - 0.0006
-     - 0.0277
+     - 0.1077
+     - 0.1074
+     - 0.1355
      - mV
-     - schematic
+     - switch
    * - Boosted gate after a 1 ms hold against one frame
      - hold_idle
      - 10
-     - 0.022
-     - 0.156
-     - 0.015
+     - 0.118
+     - 0.692
+     - 1.268
      - mV
-     - schematic
+     - switch
    * - Total capacitance C_T of one CDAC half
      - cdac_step
      -
@@ -616,15 +669,15 @@ core, and the other figures from the CI run.
      - 12.56
      - 9.06
      - pF
-     - drawn
+     - path
    * - Top-plate parasitic Cp over C_T, core as load
      - cdac_step
      - 0.025
-     - 0.0151
-     - 0.0130
-     - 0.0179
+     - 0.0153
+     - 0.0132
+     - 0.0182
      -
-     - drawn
+     - path
    * - G8 half step settled to 0.25 LSB
      - cdac_step
      - 178.5
@@ -632,23 +685,23 @@ core, and the other figures from the CI run.
      - 40.8
      - 23.8
      - ns
-     - drawn
+     - path
    * - Largest thin-oxide drain-source voltage, full-scale input
      - stress
      - 1.98
-     - 1.818
-     - 1.694
-     - 2.000
+     - 1.817
+     - 1.636
+     - 1.995
      - V
-     - schematic
+     - switch
    * - Largest thin-oxide gate-channel voltage, full-scale input
      - stress
      - 1.98
-     - 1.826
-     - 1.705
-     - 2.007
+     - 1.819
+     - 1.652
+     - 2.003
      - V
-     - schematic
+     - switch
 
 Both stress rows miss at ff_hot, where the limit equals the supply (Section
 11).
@@ -674,18 +727,18 @@ corner.
    * - 50% point against the 511-to-512 transition, 0.25 mV steps
      - testmode
      - 1
-     - 0, 0
-     - 0, 0
-     - 0, 0
+     - 0.25, 0.25
+     - 0.25, 0
+     - 0.25, 0.25
      - mV
      - converter
    * - Current through a source resistor of one pin pair while the other
        pair's select TG is on
      - testmode
      - 100
-     - 29.2, 29.2
-     - 13.9, 13.9
-     - 65.0, 65.2
+     - 16.9, 16.6
+     - 10.8, 11.4
+     - 17.9, 17.9
      - uA
      - converter
 
@@ -733,7 +786,7 @@ its parasitics. The figures are listed below.
    * - Code error, controller clock 1.6 ns behind CLK, ff_hot
      - adc_dc
      - 3
-     - 0.52
+     - 0.43
      - LSB
    * - Unresolved decisions, controller clock 1.6 ns behind CLK, ff_hot
      - adc_dc
@@ -748,25 +801,119 @@ its parasitics. The figures are listed below.
 
 The clock of the controller reaches its flops through the tree, while the
 comparator takes CLK ahead of it, so the delayed-clock run lags the
-controller's clock in the converter by the insertion delay plus 0.5 ns. The
-controller bench runs conversions and bursts in Icarus with the model's
-switches, CDAC and comparator at nominal tt parameters, and checks every code
-against the model's input.
+controller's clock in the converter by the insertion delay plus 0.5 ns. It
+runs adc_dc on the converter netlist of Section 4.1. The controller bench
+runs conversions and bursts in Icarus with the model's switches, CDAC and
+comparator at nominal tt parameters, and checks every code against the
+model's input.
+
+4.7 Blocks alone
+----------------
+
+Each analog block has a sign-off configuration of its own, which checks its
+layout by DRC, LVS and extraction and judges one row on the extracted block.
+In the CI run every one of them ended SIGNOFF PASS. The table gives these
+rows, each with the neighbours that the block's bench places around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 9 9 9 6 11
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - 1 mV of either sign decided correctly, comparator core alone
+     - decide
+     - 1
+     - 1
+     - 1
+     - 1
+     -
+     - block
+   * - Top-plate parasitic Cp over C_T, CDAC half with the switch, core and
+       bias as schematics
+     - cdac_step
+     - 0.025
+     - 0.0139
+     - 0.0120
+     - 0.0165
+     -
+     - block
+   * - Select and sampling TG in series, worst over 0 to 1.2 V, switch alone
+     - switch
+     - 300
+     - 146.7
+     - 290.2
+     - 118.1
+     - ohm
+     - block
+   * - Relative sensitivity (1/I) dI/dVin of a VTC channel at 0.6 V, bias
+       feeding the core's schematic
+     - vtc_op
+     - at least 10
+     - 19.9
+     - 28.1
+     - 14.6
+     - 1/V
+     - block
+   * - Join rising to both series gates closed, comparator input gate between
+       the schematic top plates and core
+     - join
+     - 60
+     - 19.7
+     - 29.8
+     - 15.1
+     - ns
+     - block
+
+The layout area of each block and the capacitance of its extracted wiring are
+given below, from the LVS and extraction steps of the same configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Area, um2
+     - Wiring, fF
+   * - Comparator core
+     - 2628.0
+     - 396.8
+   * - Comparator input gate
+     - 361.1
+     - 37.3
+   * - Starve bias
+     - 4078.1
+     - 118.6
+   * - Input select and sampling switch
+     - 4196.7
+     - 647.6
+   * - CDAC half with bottom-plate drivers
+     - 19424.0
+     - 2168.2
 
 5. Input range and gain error
 =============================
 
 The top-plate parasitic Cp is sampled with the signal but takes no part in
-the CDAC steps, so the converted differential range is
+the CDAC steps. The comparator's input capacitance C_g joins the top plate
+through the comparator input gate only after the hold, so it takes part in
+the steps but not in the sample. With Cp measured with the comparator
+joined, the converted differential range is
 
-   range = 2.4 V * C_T / (C_T + Cp) = 2.4 V / (1 + Cp/C_T).
+   range = 2.4 V * C_T / (C_T + Cp - C_g).
 
 The gain error is range / 2.4 V - 1, and one LSB is range / 1024. Inputs
-beyond the range read 0 or 1023. The table gives the range from the
-top-plate parasitic of cdac_step and, as a check, the range implied by the
-two codes of the fullscale bench, which span 2.328 V. Both come from signoff
-sim of their bench at the three corners on 2026-12-25 with the extracted CDAC
-half and core. The check is good to about one code in 1010, or 0.1%.
+beyond the range read 0 or 1023. The table gives the range from the top-plate
+AC runs of the model bench, which measure C_T, Cp and C_g on the converter
+netlist, and as a check the range implied by the two codes of the fullscale
+bench, which span 2.328 V. Both come from the CI run. The check is good to
+about one code in 1000, or 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -777,46 +924,54 @@ half and core. The check is good to about one code in 1010, or 0.1%.
      - ss_cold
      - ff_hot
      - Unit
-   * - Cp/C_T (cdac_step)
-     - 0.0151
-     - 0.0130
-     - 0.0179
+   * - C_T (model bench)
+     - 10.71
+     - 12.57
+     - 9.06
+     - pF
+   * - Cp/C_T, comparator joined (model bench)
+     - 0.0163
+     - 0.0137
+     - 0.0191
      -
-   * - Range from Cp/C_T
-     - 2.364
-     - 2.369
-     - 2.358
+   * - C_g (model bench)
+     - 66.2
+     - 63.6
+     - 69.6
+     - fF
+   * - Range
+     - 2.376
+     - 2.380
+     - 2.373
      - V
    * - Gain error
-     - -1.49
-     - -1.28
-     - -1.76
+     - -1.00
+     - -0.85
+     - -1.13
      - percent
    * - LSB
-     - 2.309
-     - 2.314
-     - 2.302
+     - 2.320
+     - 2.324
+     - 2.317
      - mV
    * - Codes at -1.164 V and +1.164 V (fullscale)
-     - 7, 1016
-     - 8, 1015
-     - 6, 1017
+     - 10, 1013
+     - 11, 1012
+     - 10, 1014
      -
    * - Range from the fullscale codes
-     - 2.363
-     - 2.367
-     - 2.358
+     - 2.377
+     - 2.382
+     - 2.374
      - V
    * - Gain error from the fullscale codes
-     - -1.56
-     - -1.36
-     - -1.75
+     - -0.97
+     - -0.77
+     - -1.07
      - percent
 
-The least-squares line through the eight adc_dc levels at tt has a slope of
-435.7 codes per volt (signoff sim of adc_dc at tt, 2026-12-25, with the
-schematic CDAC of the CI run, whose code error and power it repeats), a range
-of 2.350 V.
+The least-squares line through the eight adc_dc levels at tt (Figure 2) has a
+slope of 430.6 codes per volt, a range of 2.378 V.
 
 6. Driving the inputs
 =====================
@@ -825,17 +980,19 @@ While the switch holds, the top plate of each side keeps its sample, and the
 CDAC returns it to that sample when it resets to midscale. Each pin therefore
 supplies the charge (C_T + Cp) * dV at the start of tracking, where dV is the
 change of that pin since the previous sample. A DC input draws almost no
-charge. A full-scale step of one pin (1.2 V) draws 12.4 pC at tt, 14.7 pC at
-ss_cold and 10.5 pC at ff_hot. Repeated at every sample, this is an average
-current of 2.5, 2.9 and 2.1 uA.
+charge. A full-scale step of one pin (1.2 V) draws 13.0 pC at tt, 15.3 pC at
+ss_cold and 11.1 pC at ff_hot. Repeated at every sample, this is an average
+current of 2.6, 3.1 and 2.2 uA.
 
 The source must settle within the tracking time. For a single pole with time
 constant tau = (Rs + Ron) * (C_T + Cp), a full-scale differential step settles
 to 0.5 LSB after ln(2048) = 7.62 tau. With 714 ns of tracking, tau must be at
 most 93.7 ns. The table gives the largest source resistance Rs a pin, worked
 from C_T and Cp of cdac_step and the worst TG resistance Ron of the switch
-bench. It is a calculation from those figures, not a simulation, and it
-leaves out the source's own capacitance and the kickback of the comparator.
+bench in the CI run. It is a calculation from those figures, not a
+simulation, and it leaves out the source's own capacitance and the kickback
+of the comparator. The Cp of cdac_step includes the comparator's input,
+which is joined only after the hold, so the limits err on the safe side.
 
 .. list-table::
    :header-rows: 1
@@ -846,25 +1003,25 @@ leaves out the source's own capacitance and the kickback of the comparator.
      - ss_cold
      - ff_hot
      - Unit
-   * - C_T + Cp
-     - 10.36
-     - 12.22
-     - 8.72
+   * - C_T + Cp (cdac_step)
+     - 10.87
+     - 12.73
+     - 9.22
      - pF
    * - Ron, worst over 0 to 1.2 V (switch)
-     - 140
-     - 274
-     - 113
+     - 147
+     - 290
+     - 118
      - ohm
    * - Largest Rs, 714 ns of tracking
-     - 8.9
-     - 7.4
-     - 10.6
+     - 8.5
+     - 7.1
+     - 10.0
      - kohm
    * - Largest Rs, first frame after a change of mode (536 ns)
-     - 6.6
-     - 5.5
-     - 7.9
+     - 6.3
+     - 5.2
+     - 7.5
      - kohm
 
 The limits hold for a full-scale step between two samples. An input that
@@ -876,8 +1033,8 @@ settles to 0.5 LSB as long as the step times exp(-t/tau) stays below it.
 
 The power drawn from VDDA and VREF at 200 kS/s with SOC held high is listed
 below. It includes the logic buffers on the analog supply and is measured in
-adc_dc over seven whole frames. The controller on VDDD is reported by the
-flow.
+adc_dc of the CI run, on the converter netlist, over seven whole frames. The
+controller on VDDD is reported by the flow.
 
 .. list-table::
    :header-rows: 1
@@ -893,9 +1050,9 @@ flow.
    * - VDDA and VREF, converter
      - adc_dc
      - 20 at tt
-     - 8.25
-     - 7.15
-     - 22.86
+     - 9.25
+     - 8.12
+     - 13.49
      - uW
    * - VDDD, controller, flow's ff corner (1.95 V, -40 C), 0.1 toggles a clock
      - flow
@@ -906,11 +1063,12 @@ flow.
      - uW
 
 The specification sets power at tt only. At ff_hot the converter draws
-22.86 uW, of which about 9.4 uW is leakage of the select gate drivers of the
-two switches (thole-sar design notes, Section 1.8). At tt a conversion costs
-41 pJ from VDDA and VREF. The controller's figure is OpenSTA's estimate on
-the routed design with a default activity, not a simulation, and is printed
-in the tt column because the flow has its own corners.
+13.49 uW, against 22.86 uW in the CI run of 2026-12-25 on commit 6c322c1
+(adc_dc, partial), before the pfets of the select drivers were lengthened to
+0.25 um (design notes, Section 1.11). At tt a conversion costs 46 pJ from
+VDDA and VREF. The controller's figure is OpenSTA's estimate on the routed
+design with a default activity, not a simulation, and is printed in the tt
+column because the flow has its own corners.
 
 8. Comparator noise
 ===================
@@ -922,8 +1080,9 @@ evaluation with its X nodes at mid-swing, and the input-referred density of
 the difference of the two discharge currents is integrated from 100 Hz to
 1/(2 t_d), where t_d is the discharge time at zero input from a transient of
 the same bench (19.8 ns at tt). The detectors and the TDC latch are left out.
-The estimate is 0.168 mV rms at tt, 0.121 mV at ss_cold and 0.206 mV at
-ff_hot, against 0.66 mV rms of quantization noise.
+On the core netlist of the CI run the estimate is 0.168 mV rms at tt,
+0.121 mV at ss_cold and 0.206 mV at ff_hot, against 0.67 mV rms of
+quantization noise.
 
 9. Production test of the comparator offset
 ===========================================
@@ -991,7 +1150,8 @@ scatter.
 
 From 16 decisions a step the noise scatter is below the step quantization.
 The testmode bench runs bursts of 4 decisions with a majority rule in a
-noiseless transient, so its agreement of 0 mV shows the quantization only.
+noiseless transient, so its agreement of 0 or 0.25 mV (Section 4.5) shows the
+quantization only.
 
 10. Plots
 =========
@@ -1001,9 +1161,10 @@ channel of a core whose losing channel is not cut, from the rising clock edge
 to its X node at VDD/2, and the clock edge to VALID of a deciding core. The
 right panel gives the time difference of the two channels near zero input.
 It crosses zero at -0.14 mV, while the deciding core changes its decision
-between -0.1 and 0 mV (the offset bench reads -0.068 mV). The open core
-times its X nodes at VDD/2 rather than at the detectors' trip points and
-leaves the latch out of the race, so its crossing is not the offset.
+between -0.1 and 0 mV (the offset bench of the CI run reads -0.068 mV). The
+open core times its X nodes at VDD/2 rather than at the detectors' trip
+points and leaves the latch out of the race, so its crossing is not the
+offset.
 
 .. figure:: vtc_curve.png
 
@@ -1013,24 +1174,27 @@ leaves the latch out of the race, so its crossing is not the offset.
    sim of vtc_curve at tt.
 
 Figure 2 shows the codes of the eight adc_dc levels at the three corners
-with their least-squares lines, and the code error left after each.
+with their least-squares lines, and the code error left after each. The
+lines give a range of 2.378 V at tt, 2.381 V at ss_cold and 2.373 V at
+ff_hot, and the code error is 0.52, 0.39 and 0.43 LSB.
 
 .. figure:: dc_transfer.png
 
-   Figure 2. DC transfer and code error at tt, ss_cold and ff_hot, extracted
-   core with the other blocks as schematics. From the adc_dc runs of the CI
-   run of 2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py
-   --plot dc`` on its build folder.
+   Figure 2. DC transfer and code error at tt, ss_cold and ff_hot, every
+   analog block extracted. From the adc_dc runs of the CI run of 2026-12-26
+   on commit 4724250, drawn by ``python3 doc/plots.py --plot dc`` on its
+   build folder.
 
 Figure 3 shows the offset of each of the 30 mismatch samples at tt, with
-their mean and sigma and the offset of the core with no mismatch.
+their mean of -0.180 mV and sigma of 1.170 mV, and the offset of -0.068 mV
+of the core with no mismatch.
 
 .. figure:: offset_samples.png
 
    Figure 3. Comparator offset over 30 fixed-seed mismatch samples at tt,
-   extracted core with the bias as schematic. From the offset runs of the CI
-   run of 2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py
-   --plot offset`` on its build folder.
+   extracted core and bias. From the offset runs of the CI run of 2026-12-26
+   on commit 4724250, drawn by ``python3 doc/plots.py --plot offset`` on its
+   build folder.
 
 Figure 4 shows the spectrum of the model's 1024-point sine record at tt. The
 harmonics sit under the noise floor, which is set by quantization and the
@@ -1039,19 +1203,25 @@ comparator noise estimate.
 .. figure:: model_spectrum.png
 
    Figure 4. Output spectrum of the real-number model at tt, 99.8 kHz at full
-   scale minus 1 dB, SNDR 60.8 dB. From the model bench of the CI run of
-   2026-12-25 on commit 6c322c1, drawn by ``python3 doc/plots.py --plot
-   model`` on its build folder.
+   scale minus 1 dB, SNDR 60.55 dB. From the model bench of the CI run of
+   2026-12-26 on commit 4724250, with the model's parameters taken from the
+   extracted blocks, drawn by ``python3 doc/plots.py --plot model`` on its
+   build folder.
 
-The layouts of the comparator core, the CDAC half and the comparator input
-gate are shown in doc/comparator_core_layout.png, doc/cdac_half_layout.png
-and doc/comparator_gate_layout.png, rendered by ``make plot``.
+The layouts of the five analog blocks are rendered by ``make plot`` from the
+GDS that layout/NAME.tcl draws:
+
+- comparator core, doc/comparator_core_layout.png,
+- comparator input gate, doc/comparator_gate_layout.png,
+- starve bias, doc/bias_layout.png,
+- input select and sampling switch, doc/sample_switch_layout.png,
+- CDAC half, doc/cdac_half_layout.png.
 
 11. Figures not met
 ===================
 
-The figures below are not met. Those that a row of the specification or of
-the project judges also stand in signoff/pending.
+The figures below are not met. Each stands in signoff/pending with its
+reason, and the CI run printed each as unmet.
 
 .. list-table::
    :header-rows: 1
@@ -1060,9 +1230,21 @@ the project judges also stand in signoff/pending.
    * - Figure
      - State
    * - Thin-oxide stress of the switch at ff_hot
-     - Missed by 20 to 27 mV (2.000 V and 2.007 V against 1.98 V). The
-       select drivers and the sample inverter overshoot the rail at each
-       edge, and a pin tracked at 0 V dips 4 mV below ground through its
-       source.
-   * - Power at ff_hot
-     - 22.86 uW, above the 20 uW that the specification sets at tt only.
+     - Missed by 15 and 23 mV on the switch netlist (1.9954 V drain to
+       source and 2.0027 V gate to channel, against 1.98 V). At each edge
+       the sample_b node overshoots the rail, and the pfet TG kicks sel_in_b
+       15 mV below ground. At the hold edge boost_bot is kicked below ground,
+       and a pin tracked at 0 V dips 4 mV below ground through its 100 ohm
+       source. Both rows
+       are recorded as out of reach after three attempts ("Switch stress,
+       attempt 1: thick oxide in the bootstrap", "attempt 2: a driver pair
+       for each select TG and a slow boost" and "attempt 3: wider clamp
+       devices").
+   * - Model SNDR against the transistors on the 16-frame sine at ss_cold
+     - 1.08 dB against 0.5 dB (60.87 dB in the model, 61.95 dB on the
+       converter). 14 of the 16 codes agree, and the two that differ lie
+       within 0.05 LSB of a transition on transistors, which a 16-frame
+       record turns into a dB. The best gap before the model carried the
+       hold gain was 0.82 dB (sine, ss_cold, extracted core, 2026-12-25).
+       Four attempts are recorded in the design notes, Sections 6.10 and
+       6.12.
