@@ -1230,7 +1230,7 @@ reason, and the CI run printed each as unmet.
    * - Figure
      - State
    * - Thin-oxide stress of the switch at ff_hot
-     - Missed by 15 and 23 mV on the switch netlist (1.9954 V drain to
+     - Missed by 15 and 23 mV with the extracted switch (1.9954 V drain to
        source and 2.0027 V gate to channel, against 1.98 V). At each edge
        the sample_b node overshoots the rail, and the pfet TG kicks sel_in_b
        15 mV below ground. At the hold edge boost_bot is kicked below ground,
