@@ -41,8 +41,10 @@ xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     thole_sar
 
 * Gear integration, because the trapezoidal rule rings on the floating clamp
-* node of the bootstrap.
-.options method=gear
+* node of the bootstrap. KLU gave the same codes, transitions and 50%
+* points at tt and ss_cold as the default solver, with the current into the
+* idle pins within 0.15%, in two thirds of the time.
+.options method=gear klu
 
 .control
 set num_threads=1

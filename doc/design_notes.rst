@@ -469,7 +469,10 @@ gate_join_select fault planted it still read -68.79 dBc (sine, ss_cold,
 signoff sim of 2026-12-26 with each deck). A reltol of 1e-4 moved the
 adc_dc residues at ss_cold by at most 0.004 LSB and took 1.9 times as long
 (adc_dc, ss_cold, signoff sim of 2026-12-26), so the default is kept. The
-testmode deck keeps the default solver, because KLU was not compared on it.
+testmode deck with KLU read the same seed and final codes, transitions and
+50% points in both samples at tt and ss_cold, with the current into the idle
+pins within 0.15%, in 7.3 CPU minutes a sample against 10.9 in the CI run of
+2026-12-26 (testmode, tt and ss_cold, signoff sim of 2026-12-26).
 
 3.23 Attempt records of an out-of-reach row
 -------------------------------------------
