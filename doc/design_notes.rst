@@ -471,8 +471,9 @@ adc_dc residues at ss_cold by at most 0.004 LSB and took 1.9 times as long
 (adc_dc, ss_cold, signoff sim of 2026-12-26), so the default is kept. The
 testmode deck with KLU read the same seed and final codes, transitions and
 50% points in both samples at tt and ss_cold, with the current into the idle
-pins within 0.15%, in 7.3 CPU minutes a sample against 10.9 in the CI run of
-2026-12-26 (testmode, tt and ss_cold, signoff sim of 2026-12-26).
+pins within 0.15%, in 7.3 CPU minutes a sample against 10.9 minutes a run
+without it in the CI run of 2026-12-26 (testmode, tt and ss_cold, signoff
+sim of 2026-12-26).
 
 3.23 Attempt records of an out-of-reach row
 -------------------------------------------
