@@ -205,26 +205,27 @@ The make targets are listed below.
 |---|---|---|
 | all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch, bias and gate into build/layout | under 0.5 |
 | typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
-| corners | the same at tt, ss_cold and ff_hot | 27 |
-| offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 33 |
-| core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | about 1 |
+| corners | the same at tt, ss_cold and ff_hot | 19 |
+| offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 6.5 |
+| core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | under 0.5 |
 | cdac | DRC, LVS and extraction of the drawn CDAC half, its top-plate row at every corner and its LVS fault (signoff run of signoff/cdac_half.toml) | under 0.5 |
-| switch | the same for the switch with its resistance row (signoff/sample_switch.toml) | about 1 |
+| switch | the same for the switch with its resistance row (signoff/sample_switch.toml) | under 1 |
 | bias | the same for the bias with its VTC sensitivity row, the core on its schematic (signoff/bias.toml) | under 0.5 |
-| gate | the same for the comparator gate with its closing row, the top plates and core on their schematics (signoff/comparator_gate.toml) | about 0.5 |
-| testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 21 |
-| model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb and dnl_lsb, with the block figures behind them | 7.6 |
-| sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 10.6 |
-| flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 2.5 |
+| gate | the same for the comparator gate with its closing row, the top plates and core on their schematics (signoff/comparator_gate.toml) | under 1 |
+| testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 15 |
+| model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb and dnl_lsb, with the block figures behind them | 8.2 |
+| sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 12.5 |
+| flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 3 |
 | layout, plot | draws every block, renders doc/NAME_layout.png for each | under 0.5 |
 | plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs; needs matplotlib | 2 and the runs it reads |
 | crossings | block benches at the four range crossings, outside CI | not timed |
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI | 75 |
 | logic, check | the controller bench around the model in Icarus; check adds the unit tests | under 0.5 |
 
-The CPU minutes of typ, model, sine and flow are from their signoff sim runs of
-2026-12-25, idle from its run of that day, and the others from the run
-times of the CI run of 2026-12-25 (Section 5), one ngspice thread a run.
+The CPU minutes of model and sine are from time(1) around their signoff sim
+runs of 2026-12-26 (model at tt, sine at ss_cold), idle from its run of
+2026-12-25, and the others from the run times of the last CI run
+(Section 5), one ngspice thread a run.
 
 The controller's flow (flow/config.mk and flow/constraint.sdc) takes its
 Liberty at two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V.
@@ -241,39 +242,46 @@ in the table below.
 | power_uw | total at the ff corner with OpenSTA's default activity (0.1 toggles a clock period on every input) |
 | clock_insertion_ns | largest clock latency from the CLK pin to a register clock pin at the ss corner |
 
-The delayed-clock run will delay the controller's clock by clock_insertion_ns
-plus 0.5 ns.
+The delayed-clock rows run adc_dc with the controller's clock 1.6 ns behind
+CLK, the 1.1 ns bound of clock_insertion_ns plus 0.5 ns.
 
 CI runs `.ci/run`, which builds from source, runs `make check`, runs
 `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## 5. Run time
 
-The table gives the time of each bench in the CI run of 2026-12-25 on commit
-7a56d09, summed over its runs, from the first and last file of each run's
-folder. That run repeats every figure of the run on commit 6c322c1 that the
-tables above quote, and judges the planted CDAC fault on the model's DNL row
-at tt. Every ngspice run is one thread, and signoff ran about eight at once on
-8 cores, so the figures are close to CPU minutes. The whole CI run took
-40.3 minutes of wall time, of which the spec check of the converter took
-1949 s, its planted faults 451 s and the core's own configuration under a
-minute. That is above the 30 minutes that CI aims at. The model bench adds
-about 24 CPU minutes, most of it the transistor DC set that it runs itself,
-and signoff runs the planted faults after the spec check.
+The table gives the time of each bench in the CI run of 2026-12-26 on commit
+8d8d4a9, the last clean-clone run, summed over its runs from the first and
+last file of each run's folder. That run gave exactly the figures of the run
+on commit 4724250 that Section 2 quotes, with the testmode deck on KLU.
+Every ngspice run is one thread, and signoff ran about eight at once on 8
+cores, so the figures are close to CPU minutes. The model and sine commands
+run their transistor set beside their block runs, so for part of their time
+they use two threads. The runs sum to 181.0 minutes, longest first below.
+The CPU time of the whole run, from time(1) around `.ci/run` with builds,
+unit tests and signoff itself, was 168.0 minutes (9995 s user and 85 s
+system) in 35.7 minutes of wall time. On a 2-core machine this comes to
+about 95 minutes, within the 120 minutes of CI.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| offset | 93 (nominal and 30 samples a corner) | 89.6 |
-| testmode | 6 (2 samples a corner) | 60.4 |
-| adc_dc | 4 (one a corner, and the delayed clock at ff_hot) | 28.0 |
-| model | 3 | 23.7 |
-| fault cdac_group_units (model at tt) | 1 | 7.5 |
+| testmode | 6 (2 samples a corner) | 47.6 |
+| model | 3 | 23.5 |
+| adc_dc | 3 (one a corner) | 18.8 |
+| offset | 93 (nominal and 30 samples a corner) | 18.5 |
+| sine | 1 (ss_cold) | 13.1 |
+| fault gate_join_select (sine at ss_cold) | 1 | 10.1 |
+| tracking | 1 (ss_cold) | 9.0 |
+| adc_dc_late (delayed clock at ff_hot) | 1 | 7.9 |
+| fullscale | 3 | 7.5 |
 | powerup | 3 | 6.9 |
-| fullscale | 3 | 6.6 |
-| tracking | 1 (ss_cold) | 4.1 |
-| flow (two threads) | 1 | 2.8 |
-| stress, hold_idle, decide, noise, vtc_op, switch, cdac_step | 3 each | 2.4 together |
-| logic, and the faults on vtc_op and logic | 1, 3 and 1 | under 0.1 |
+| fault cdac_group_units (model at tt) | 1 | 5.2 |
+| hold_idle | 3 | 3.9 |
+| flow (two threads) | 1 | 2.9 |
+| stress | 3 | 2.3 |
+| switch, noise, decide, cdac_step | 3 each | 1.9 together |
+| block configurations (core, CDAC half, switch, bias, gate) | 17 | 1.7 together |
+| vtc_op, logic, and the faults on vtc_op and logic | 3, 1, 3 and 1 | 0.1 together |
 
 ## 6. Open items
 
