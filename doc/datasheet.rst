@@ -407,7 +407,7 @@ The converter figures are listed below.
      -
      - 0
      - LSB
-     - partial
+     - converter
    * - SNDR, near-Nyquist sine (99.8 kHz, full scale minus 1 dB)
      - model
      - 56 (stretch 59)
@@ -466,8 +466,8 @@ The converter figures are listed below.
      - LSB
      - model
 
-The idle figure is from its run of 2026-12-25 at ff_hot outside CI, on the
-switch before its sampling devices were folded. Tracking distortion is judged
+The idle figure is from its run of 2026-12-26 at ff_hot outside CI (signoff
+sim of idle on commit 20dc1e8, every analog block extracted). Tracking distortion is judged
 at ss_cold only, where the sampling path has its highest resistance. The
 third harmonic of the converter is largest at ss_cold, so the sine bench runs
 there only. It runs the transistor record and the model's record of the same

@@ -219,12 +219,12 @@ The make targets are listed below.
 | layout, plot | draws every block, renders doc/NAME_layout.png for each | under 0.5 |
 | plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs; needs matplotlib | 2 and the runs it reads |
 | crossings | block benches at the four range crossings, outside CI | not timed |
-| idle | first conversion after 1 ms of idle at ff_hot, outside CI | 75 |
+| idle | first conversion after 1 ms of idle at ff_hot, outside CI | 109 |
 | logic, check | the controller bench around the model in Icarus; check adds the unit tests | under 0.5 |
 
 The CPU minutes of model and sine are from time(1) around their signoff sim
 runs of 2026-12-26 (model at tt, sine at ss_cold), idle from its run of
-2026-12-25, and the others from the run times of the last CI run
+that day, and the others from the run times of the last CI run
 (Section 5), one ngspice thread a run.
 
 The controller's flow (flow/config.mk and flow/constraint.sdc) takes its
@@ -296,7 +296,7 @@ differ lie within 0.05 LSB of a transition on transistors (design notes,
 Sections 6.10 and 6.12).
 
 The first conversion after 1 ms of idle is run by `make idle` outside CI. In
-its run of 2026-12-25 at ff_hot it read the same code as the conversion after
-it, as recorded in Section 4 of doc/design_review.rst. Design failures met so
+its run of 2026-12-26 at ff_hot, with every analog block extracted, it read
+252 like the conversion after it, as recorded in Section 4 of doc/design_review.rst. Design failures met so
 far are in doc/design_notes.rst, and the findings of the design review with
 the runs that cover them in doc/design_review.rst.
