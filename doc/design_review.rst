@@ -398,7 +398,7 @@ the rest of the 4.6 us the top plate moves by under 1 uV.
 
 The idle bench runs the whole converter through 1 ms of idle with the clock
 running and SOC low, then converts. Its figure is from ``make idle`` (signoff
-sim of idle at ff_hot) on 2026-12-26 on commit 20dc1e8, with every analog
+sim of idle at ff_hot) on 2026-12-26 on commit 4724250, with every analog
 block extracted, and took 109 CPU minutes. The boost capacitor held 1.98 V at
 the end of the idle, and the first conversion read 252 like the one after
 it.
