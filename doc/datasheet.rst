@@ -468,9 +468,9 @@ The converter figures are listed below.
 
 The idle figure is from its run of 2026-12-26 at ff_hot outside CI (signoff
 sim of idle on commit 4724250, every analog block extracted). Tracking
-distortion is judged at ss_cold only, where the sampling path has its highest resistance. The
-third harmonic of the converter is largest at ss_cold, so the sine bench runs
-there only. It runs the transistor record and the model's record of the same
+distortion is judged at ss_cold only, where the sampling path has its
+highest resistance. The third harmonic of the converter is largest at
+ss_cold, so the sine bench runs there only. It runs the transistor record and the model's record of the same
 16 frames, both without device noise, and the SNDR of the two must agree
 within 0.5 dB. They read 61.95 dB on transistors and 60.87 dB in the model,
 which misses the limit (Section 11).
