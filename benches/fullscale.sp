@@ -33,10 +33,7 @@ set num_threads=1
 save v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 let tstop = 43*tclk
 
-* The print step also bounds the time step, which only the quiet half
-* periods reach. At 5 ns the adc_dc codes, residues (within 0.006 LSB),
-* power and slowest VALID at tt and ss_cold matched a 1 ns bound, in 75 to
-* 85% of the time.
+* step bound as in adc_dc.sp, where 5 ns was compared with 1 ns
 tran 5n $&tstop
 
 foreach frame 1 2

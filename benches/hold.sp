@@ -47,7 +47,7 @@ xbias  vbn  vdd  0  bias
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(topp) v(topn) v(sample_src)
+save v(vinp) v(vinn) v(topp) v(topn)
 tran 2n 5000n
 
 let k = 1

@@ -5,8 +5,8 @@
 // 2026-12-25, extracted core), with the unit mismatch set to 0 so that every
 // input has one expected code. Each line's capacitance is its unit count
 // times the unit, as the schematic CDAC gives it, the comparator's share of
-// the top plate is left at 0 and the hold gain at 1. VTC_GAIN in ns/V, times in ns, the rest in
-// SI units.
+// the top plate is left at 0 and the hold gain at 1. VTC_GAIN in ns/V,
+// times in ns, the rest in SI units.
 
 localparam real    VREF            = 1.2;
 localparam real    HOLD_GAIN       = 1.0;
