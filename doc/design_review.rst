@@ -624,12 +624,12 @@ is named in each row.
      - CPU minutes of a clean-clone CI run (all benches, faults, builds)
      - about 232 (CI run of 2026-12-25 on commit 7a56d09, schematic switch,
        CDAC and bias)
-     - 168.0 from time(1) around the whole run, and 181.0 summed over its
-       runs (CI run of 2026-12-26 on commit 8d8d4a9, every block drawn)
+     - 182.0 from time(1) around the whole run, and 178.9 summed over its
+       runs (CI run of 2026-12-26 on commit 01cedba, every block drawn)
    * - R22
      - adc_dc at tt, the run of make typ
      - 729 s (clean clone, 2026-12-25)
-     - 373 s (CI run on commit 8d8d4a9)
+     - 355 s (CI run on commit 01cedba)
    * - R23
      - Converter power at ff_hot (adc_dc)
      - 22.86 uW (CI run of 2026-12-25 on commit 6c322c1)

@@ -205,7 +205,7 @@ The make targets are listed below.
 |---|---|---|
 | all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch, bias and gate into build/layout | under 0.5 |
 | typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
-| corners | the same at tt, ss_cold and ff_hot | 19 |
+| corners | the same at tt, ss_cold and ff_hot | 17 |
 | offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 6.5 |
 | core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | under 0.5 |
 | cdac | DRC, LVS and extraction of the drawn CDAC half, its top-plate row at every corner and its LVS fault (signoff run of signoff/cdac_half.toml) | under 0.5 |
@@ -251,37 +251,37 @@ CI runs `.ci/run`, which builds from source, runs `make check`, runs
 ## 5. Run time
 
 The table gives the time of each bench in the CI run of 2026-12-26 on commit
-8d8d4a9, the last clean-clone run, summed over its runs from the first and
+01cedba, the last clean-clone run, summed over its runs from the first and
 last file of each run's folder. That run gave exactly the figures of the run
 on commit 4724250 that Section 2 quotes, with the testmode deck on KLU.
 Every ngspice run is one thread, and signoff ran about eight at once on 8
 cores, so the figures are close to CPU minutes. The model and sine commands
 run their transistor set beside their block runs, so for part of their time
-they use two threads. The runs sum to 181.0 minutes, longest first below.
+they use two threads. The runs sum to 178.9 minutes, longest first below.
 The CPU time of the whole run, from time(1) around `.ci/run` with builds,
-unit tests and signoff itself, was 168.0 minutes (9995 s user and 85 s
-system) in 35.7 minutes of wall time. On a 2-core machine this comes to
+unit tests and signoff itself, was 182.0 minutes (10831 s user and 91 s
+system) in 36.2 minutes of wall time. On a 2-core machine this comes to
 about 95 minutes, within the 120 minutes of CI.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| testmode | 6 (2 samples a corner) | 47.6 |
-| model | 3 | 23.5 |
-| adc_dc | 3 (one a corner) | 18.8 |
-| offset | 93 (nominal and 30 samples a corner) | 18.5 |
-| sine | 1 (ss_cold) | 13.1 |
-| fault gate_join_select (sine at ss_cold) | 1 | 10.1 |
-| tracking | 1 (ss_cold) | 9.0 |
-| adc_dc_late (delayed clock at ff_hot) | 1 | 7.9 |
-| fullscale | 3 | 7.5 |
-| powerup | 3 | 6.9 |
-| fault cdac_group_units (model at tt) | 1 | 5.2 |
-| hold_idle | 3 | 3.9 |
-| flow (two threads) | 1 | 2.9 |
-| stress | 3 | 2.3 |
-| switch, noise, decide, cdac_step | 3 each | 1.9 together |
-| block configurations (core, CDAC half, switch, bias, gate) | 17 | 1.7 together |
-| vtc_op, logic, and the faults on vtc_op and logic | 3, 1, 3 and 1 | 0.1 together |
+| testmode | 6 (2 samples a corner) | 45.5 |
+| model | 3 | 26.0 |
+| adc_dc | 3 (one a corner) | 17.3 |
+| offset | 93 (nominal and 30 samples a corner) | 16.4 |
+| sine | 1 (ss_cold) | 13.7 |
+| fault gate_join_select (sine at ss_cold) | 1 | 11.2 |
+| tracking | 1 (ss_cold) | 8.9 |
+| fullscale | 3 | 7.8 |
+| adc_dc_late (delayed clock at ff_hot) | 1 | 7.3 |
+| powerup | 3 | 7.1 |
+| fault cdac_group_units (model at tt) | 1 | 5.6 |
+| hold_idle | 3 | 3.7 |
+| flow (two threads) | 1 | 2.7 |
+| stress | 3 | 2.1 |
+| block configurations (core, CDAC half, switch, bias, gate) | 17 | 1.9 together |
+| switch, noise, decide, cdac_step | 3 each | 1.6 together |
+| vtc_op, logic, and the faults on vtc_op and logic | 3, 1, 3 and 1 | 0.2 together |
 
 ## 6. Open items
 
