@@ -37,6 +37,7 @@ rtestn  test_s vtestn  100
 
 xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     clk rst_n high low low low low low low low low
++     low low low low low low
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
 +     thole_sar  clock_lag={ctrl_delay}
 

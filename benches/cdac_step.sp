@@ -23,8 +23,11 @@ xbl8   l8_src   0  0  vdd  vdd  ctl_l8  sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * device under test
 * ---------------------------------------------------------------------------
+* The trim units rest at ground and the bridge node floats, as in a
+* conversion, so the top plate sees the trim as it does then.
 xdac   top  ctl_h8  vdd  vdd  vdd  vdd  vdd  vdd  vdd
-+      ctl_l8  0  0  0  0  0  0  0  vdd  vref  vdd  0  cdac_half
++      ctl_l8  0  0  0  0  0  0  0  vdd
++      0  0  0  0  0  0  0  0  vref  vdd  0  cdac_half
 
 * The top plate floats in use. The sampling switch in hold gives it its
 * real junction load and leakage path, and .ic starts it at midscale.

@@ -33,10 +33,14 @@ xbsel    sel_src     0  0  vdd  vdd  sel_in  sky130_fd_sc_hd__buf_2
 xswp  vinp  vtest  topp  sel_in  0  sample  vdd  0  sample_switch
 xswn  vinn  vtest  topn  sel_in  0  sample  vdd  0  sample_switch
 
-* CDAC halves in the controller's reset state: H lines and G0 up, L down
+* CDAC halves in the controller's reset state: H lines and G0 up, L down.
+* The trim units rest at the levels of code 0 and do not move here; the
+* bridge nodes are reset while the switches track, as in the converter.
 vhigh  high  0  {vdd}
-xdacp  topp  high high high high high high high high  0 0 0 0 0 0 0 0  high  vref vdd 0  cdac_half
-xdacn  topn  high high high high high high high high  0 0 0 0 0 0 0 0  high  vref vdd 0  cdac_half
+xdacp  topp  high high high high high high high high  0 0 0 0 0 0 0 0  high
++      0 0 0 0 0 0 0  sample  vref vdd 0  cdac_half
+xdacn  topn  high high high high high high high high  0 0 0 0 0 0 0 0  high
++      high high high high high high high  sample  vref vdd 0  cdac_half
 
 * comparator apart, its core in reset, with its bias
 xgate  topp  topn  cmpp  cmpn  0  vdd  0  comparator_gate

@@ -27,13 +27,16 @@ xbjoin join_src    0  0  vdd  vdd  join      sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * top plates
 * ---------------------------------------------------------------------------
-* Each plate is its sampling switch and its CDAC half in the reset state.
+* Each plate is its sampling switch and its CDAC half in the reset state,
+* with the trim units at the rest levels of code 0.
 xswp   vinp  vinp  topp  vdd  0  sample_p  vdd  0  sample_switch
 xswn   vinn  vinn  topn  vdd  0  sample_n  vdd  0  sample_switch
 xdacp  topp  vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd
-+      0  0  0  0  0  0  0  0  vdd  vref  vdd  0  cdac_half
++      0  0  0  0  0  0  0  0  vdd
++      0  0  0  0  0  0  0  sample_p  vref  vdd  0  cdac_half
 xdacn  topn  vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd
-+      0  0  0  0  0  0  0  0  vdd  vref  vdd  0  cdac_half
++      0  0  0  0  0  0  0  0  vdd
++      vdd  vdd  vdd  vdd  vdd  vdd  vdd  sample_n  vref  vdd  0  cdac_half
 
 * ---------------------------------------------------------------------------
 * device under test and comparator

@@ -50,9 +50,12 @@ xbsamp_n   sample_src    0  0  vdd  vdd  sample_n    sky130_fd_sc_hd__buf_2
 xswp   vinp  vtestp  topp  sel_in_p  sel_test_p  sample_p  vdd  0  sample_switch
 xswn   vinn  vtestn  topn  sel_in_n  sel_test_n  sample_n  vdd  0  sample_switch
 
-* CDAC halves at midscale, the comparator core in reset and its bias
-xdacp  topp  vdd vdd vdd vdd vdd vdd vdd vdd  0 0 0 0 0 0 0 0  vdd  vref  vdd  0  cdac_half
-xdacn  topn  vdd vdd vdd vdd vdd vdd vdd vdd  0 0 0 0 0 0 0 0  vdd  vref  vdd  0  cdac_half
+* CDAC halves at midscale with the trim units at the rest levels of code 0,
+* the comparator core in reset and its bias
+xdacp  topp  vdd vdd vdd vdd vdd vdd vdd vdd  0 0 0 0 0 0 0 0  vdd
++      0 0 0 0 0 0 0  sample_p  vref  vdd  0  cdac_half
+xdacn  topn  vdd vdd vdd vdd vdd vdd vdd vdd  0 0 0 0 0 0 0 0  vdd
++      vdd vdd vdd vdd vdd vdd vdd  sample_n  vref  vdd  0  cdac_half
 xbias  vbn   vdd  0  bias
 vclk   clk_src  0  0
 rclk   clk_src  clk  100

@@ -62,10 +62,45 @@ xmp2  bottom  ctl_b  vref  vdd   sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad
 .ends cdac_driver
 
 * ---------------------------------------------------------------------------
+* trim units
+* ---------------------------------------------------------------------------
+* A trim unit is a 2 x 2 um MIM, about 9.5 fF, half an array unit: 31 of
+* them and the quarter unit t5 make the bridge node's 300 fF, which keeps
+* its swing within 0 to 1.2 V (see below). Copies share one shape, so the
+* binary ratios hold at every capacitance corner.
+.subckt trim_unit1 top bottom
+xc   top  bottom  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+.ends trim_unit1
+
+.subckt trim_unit2 top bottom
+xa   top  bottom  trim_unit1
+xb   top  bottom  trim_unit1
+.ends trim_unit2
+
+.subckt trim_unit4 top bottom
+xa   top  bottom  trim_unit2
+xb   top  bottom  trim_unit2
+.ends trim_unit4
+
+.subckt trim_unit8 top bottom
+xa   top  bottom  trim_unit4
+xb   top  bottom  trim_unit4
+.ends trim_unit8
+
+.subckt trim_unit16 top bottom
+xa   top  bottom  trim_unit8
+xb   top  bottom  trim_unit8
+.ends trim_unit16
+
+* ---------------------------------------------------------------------------
 * CDAC half
 * ---------------------------------------------------------------------------
+* The trim ports: ctl_t4 to ctl_t0 and ctl_t5 are the trim units' levels,
+* ctl_tr the rest level of this side, and trk the sampling control, high
+* while the switch tracks.
 .subckt cdac_half top ctl_h8 ctl_h7 ctl_h6 ctl_h5 ctl_h4 ctl_h3 ctl_h2 ctl_h1
-+ ctl_l8 ctl_l7 ctl_l6 ctl_l5 ctl_l4 ctl_l3 ctl_l2 ctl_l1 ctl_0 vref vdd vss
++ ctl_l8 ctl_l7 ctl_l6 ctl_l5 ctl_l4 ctl_l3 ctl_l2 ctl_l1 ctl_0
++ ctl_t5 ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0 ctl_tr trk vref vdd vss
 
 * switched halves
 xh8   top  bottom_h8  cdac_unit128
@@ -110,5 +145,46 @@ xdl2  ctl_l2  bottom_l2  vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
 xdh1  ctl_h1  bottom_h1  vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
 xdl1  ctl_l1  bottom_l1  vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
 xd0   ctl_0   bottom_0   vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
+
+* ---------------------------------------------------------------------------
+* offset trim
+* ---------------------------------------------------------------------------
+* The trim units hang on the bridge node, which reaches the top plate
+* through cb. A unit of c moves the top plate by
+*   vref * c * cb / (cb + c_bridge) / (C_T + Cp),  c_bridge = 300 fF + wiring,
+* 0.087 of its own size, so t0 moves it by 0.1 mV and the two sides, moving
+* in opposite directions, make a step of 0.2 mV. The top plate sees cb in
+* series with the bridge node, about 28 fF, 0.27% of C_T.
+*
+* The bridge node is joined to the rest level of this side while the switch
+* tracks, so the sampled charge does not depend on the trim. Every unit
+* then moves away from the rest level (the controller sets the direction)
+* and the node follows by 0.89 of the move, from 0 up to 1.07 V or from
+* vref down to 0.13 V, never past a junction.
+xcb   top     bridge     sky130_fd_pr__cap_mim_m3_1  w=4  l=3.5
+xt4   bridge  bottom_t4  trim_unit16
+xt3   bridge  bottom_t3  trim_unit8
+xt2   bridge  bottom_t2  trim_unit4
+xt1   bridge  bottom_t1  trim_unit2
+xt0   bridge  bottom_t0  trim_unit1
+* quarter step, half of t0 with its perimeter share
+xt5   bridge  bottom_t5  sky130_fd_pr__cap_mim_m3_1  w=2  l=1
+
+* Unit drivers, minimum: the units move about 50 ns after the hold edge and
+* have over 100 ns to settle before the first decision.
+xdt4  ctl_t4  bottom_t4  vref  vdd  vss  cdac_driver
+xdt3  ctl_t3  bottom_t3  vref  vdd  vss  cdac_driver
+xdt2  ctl_t2  bottom_t2  vref  vdd  vss  cdac_driver
+xdt1  ctl_t1  bottom_t1  vref  vdd  vss  cdac_driver
+xdt0  ctl_t0  bottom_t0  vref  vdd  vss  cdac_driver
+xdt5  ctl_t5  bottom_t5  vref  vdd  vss  cdac_driver
+xdtr  ctl_tr  rest       vref  vdd  vss  cdac_driver
+
+* bridge reset, a minimum TG: it opens at the hold edge with the bridge at
+* a rail of vref, so its charge does not depend on the input.
+xmti  trk_b   trk    vss     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmtj  trk_b   trk    vdd     vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xmtn  bridge  trk    rest    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xmtp  bridge  trk_b  rest    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 .ends cdac_half

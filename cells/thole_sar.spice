@@ -4,6 +4,7 @@
 
 .subckt thole_sar vinp vinn vtestp vtestn vref vdda vssa vddd vssd
 + clk rst_n soc test tcount6 tcount5 tcount4 tcount3 tcount2 tcount1 tcount0
++ trim5 trim4 trim3 trim2 trim1 trim0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
 + params: clock_lag=0
 
@@ -21,11 +22,14 @@
 
 aclk   [clk]  [l_clk]  to_clock
 ain    [rst_n soc test tcount6 tcount5 tcount4 tcount3 tcount2 tcount1 tcount0
++       trim5 trim4 trim3 trim2 trim1 trim0
 +       b_outp b_outn b_valid]
 +      [l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0
++       l_tr5 l_tr4 l_tr3 l_tr2 l_tr1 l_tr0
 +       l_outp l_outn l_valid]  to_logic
 
 actrl  [l_clk l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0
++       l_tr5 l_tr4 l_tr3 l_tr2 l_tr1 l_tr0
 +       l_outp l_outn l_valid]
 +      [l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
 +       l_eoc l_unres l_tm_bit l_tm_strobe l_tm_done l_err
@@ -33,7 +37,9 @@ actrl  [l_clk l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0
 +       l_ph8 l_ph7 l_ph6 l_ph5 l_ph4 l_ph3 l_ph2 l_ph1
 +       l_pl8 l_pl7 l_pl6 l_pl5 l_pl4 l_pl3 l_pl2 l_pl1 l_p0
 +       l_nh8 l_nh7 l_nh6 l_nh5 l_nh4 l_nh3 l_nh2 l_nh1
-+       l_nl8 l_nl7 l_nl6 l_nl5 l_nl4 l_nl3 l_nl2 l_nl1 l_n0]  ctrl_sim
++       l_nl8 l_nl7 l_nl6 l_nl5 l_nl4 l_nl3 l_nl2 l_nl1 l_n0
++       l_tp5 l_tp4 l_tp3 l_tp2 l_tp1 l_tp0 l_tpr
++       l_tn5 l_tn4 l_tn3 l_tn2 l_tn1 l_tn0 l_tnr]  ctrl_sim
 
 * digital pins
 aout   [l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
@@ -45,12 +51,16 @@ actl   [l_sample l_sel_in l_sel_test l_cmp_en
 +       l_ph8 l_ph7 l_ph6 l_ph5 l_ph4 l_ph3 l_ph2 l_ph1
 +       l_pl8 l_pl7 l_pl6 l_pl5 l_pl4 l_pl3 l_pl2 l_pl1 l_p0
 +       l_nh8 l_nh7 l_nh6 l_nh5 l_nh4 l_nh3 l_nh2 l_nh1
-+       l_nl8 l_nl7 l_nl6 l_nl5 l_nl4 l_nl3 l_nl2 l_nl1 l_n0]
++       l_nl8 l_nl7 l_nl6 l_nl5 l_nl4 l_nl3 l_nl2 l_nl1 l_n0
++       l_tp5 l_tp4 l_tp3 l_tp2 l_tp1 l_tp0 l_tpr
++       l_tn5 l_tn4 l_tn3 l_tn2 l_tn1 l_tn0 l_tnr]
 +      [r_sample r_sel_in r_sel_test r_cmp_en
 +       r_ph8 r_ph7 r_ph6 r_ph5 r_ph4 r_ph3 r_ph2 r_ph1
 +       r_pl8 r_pl7 r_pl6 r_pl5 r_pl4 r_pl3 r_pl2 r_pl1 r_p0
 +       r_nh8 r_nh7 r_nh6 r_nh5 r_nh4 r_nh3 r_nh2 r_nh1
-+       r_nl8 r_nl7 r_nl6 r_nl5 r_nl4 r_nl3 r_nl2 r_nl1 r_n0]  to_analog
++       r_nl8 r_nl7 r_nl6 r_nl5 r_nl4 r_nl3 r_nl2 r_nl1 r_n0
++       r_tp5 r_tp4 r_tp3 r_tp2 r_tp1 r_tp0 r_tpr
++       r_tn5 r_tn4 r_tn3 r_tn2 r_tn1 r_tn0 r_tnr]  to_analog
 
 * ---------------------------------------------------------------------------
 * logic buffers on the analog supply
@@ -100,6 +110,30 @@ xbnl2  r_nl2  vssa vssa vdda vdda nl2  sky130_fd_sc_hd__buf_2
 xbnl1  r_nl1  vssa vssa vdda vdda nl1  sky130_fd_sc_hd__buf_2
 xbn0   r_n0   vssa vssa vdda vdda n0   sky130_fd_sc_hd__buf_2
 
+* offset trim
+* Each trim unit takes its rest level from the controller until GO rises,
+* about 50 ns after the hold edge, and then its moved level (design notes,
+* Section 1.13). The timer has a buffer of its own, so the switch's halves
+* keep equal loads.
+xbtrk  r_sample  vssa vssa vdda vdda sample_t  sky130_fd_sc_hd__buf_2
+xtimer sample_t  go  vbn  vdda  vssa  trim_timer
+
+xmtp5  r_tpr  r_tp5  go  vssa vssa vdda vdda  tp5  sky130_fd_sc_hd__mux2_1
+xmtp4  r_tpr  r_tp4  go  vssa vssa vdda vdda  tp4  sky130_fd_sc_hd__mux2_1
+xmtp3  r_tpr  r_tp3  go  vssa vssa vdda vdda  tp3  sky130_fd_sc_hd__mux2_1
+xmtp2  r_tpr  r_tp2  go  vssa vssa vdda vdda  tp2  sky130_fd_sc_hd__mux2_1
+xmtp1  r_tpr  r_tp1  go  vssa vssa vdda vdda  tp1  sky130_fd_sc_hd__mux2_1
+xmtp0  r_tpr  r_tp0  go  vssa vssa vdda vdda  tp0  sky130_fd_sc_hd__mux2_1
+xbtpr  r_tpr  vssa vssa vdda vdda  tpr  sky130_fd_sc_hd__buf_2
+
+xmtn5  r_tnr  r_tn5  go  vssa vssa vdda vdda  tn5  sky130_fd_sc_hd__mux2_1
+xmtn4  r_tnr  r_tn4  go  vssa vssa vdda vdda  tn4  sky130_fd_sc_hd__mux2_1
+xmtn3  r_tnr  r_tn3  go  vssa vssa vdda vdda  tn3  sky130_fd_sc_hd__mux2_1
+xmtn2  r_tnr  r_tn2  go  vssa vssa vdda vdda  tn2  sky130_fd_sc_hd__mux2_1
+xmtn1  r_tnr  r_tn1  go  vssa vssa vdda vdda  tn1  sky130_fd_sc_hd__mux2_1
+xmtn0  r_tnr  r_tn0  go  vssa vssa vdda vdda  tn0  sky130_fd_sc_hd__mux2_1
+xbtnr  r_tnr  vssa vssa vdda vdda  tnr  sky130_fd_sc_hd__buf_2
+
 * comparator clock, gated while the controller samples
 xgclk  clk r_cmp_en vssa vssa vdda vdda cmp_clk  sky130_fd_sc_hd__and2_4
 
@@ -110,9 +144,9 @@ xswp  vinp  vtestp  topp  sel_in_p  sel_test_p  sample_p  vdda  vssa  sample_swi
 xswn  vinn  vtestn  topn  sel_in_n  sel_test_n  sample_n  vdda  vssa  sample_switch
 
 xdacp  topp  ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1  pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1  p0
-+      vref  vdda  vssa  cdac_half
++      tp5 tp4 tp3 tp2 tp1 tp0 tpr  sample_p  vref  vdda  vssa  cdac_half
 xdacn  topn  nh8 nh7 nh6 nh5 nh4 nh3 nh2 nh1  nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1  n0
-+      vref  vdda  vssa  cdac_half
++      tn5 tn4 tn3 tn2 tn1 tn0 tnr  sample_n  vref  vdda  vssa  cdac_half
 
 * ---------------------------------------------------------------------------
 * comparator

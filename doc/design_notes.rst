@@ -189,6 +189,21 @@ a first difference of 0 LSB (fullscale and powerup, signoff sim of
 decision, a slowest VALID of 30.5, 128.5 and 15.3 ns and a power of 8.29 uW
 at tt (model, tt, ss_cold and ff_hot, signoff sim of 2026-12-25).
 
+1.13 Trim move late with the first timer capacitor
+--------------------------------------------------
+
+The trim units move on GO, which trim_timer raises once a copy of the bias
+current has discharged its capacitor after the hold edge. With a 5 x 5 um
+MIM the move came 83.6 ns after the hold edge at tt, which scales to about
+130 ns at ss_cold, too close to the first decision at 178 ns. A 3.5 x 3.5
+um MIM moves the units 32.8, 45.8 and 71.3 ns after the hold edge at
+ff_hot, tt and ss_cold, and the top plates have settled 170 ns after it,
+equal to the reading at 270 ns within 0.01 uV (a block run of both switches,
+both CDAC halves with their trim, the timer, the kit muxes and the
+comparator apart, schematic CDAC, signoff sim of 2026-12-26). That run moved
+the plate difference by 6.445 mV at code 31, -6.445 mV at -32, 0.109 mV at 0
+and -0.109 mV at -1 at tt.
+
 2. Controller and co-simulation
 ===============================
 

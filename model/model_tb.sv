@@ -117,6 +117,7 @@ module model_tb;
         .soc       (soc),
         .test      (1'b0),
         .tcount    (7'd4),
+        .trim      (6'd0),
         .d         (d),
         .eoc       (eoc),
         .unres     (unres),

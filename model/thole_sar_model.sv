@@ -14,6 +14,7 @@ module thole_sar_model (
     input  logic       soc,
     input  logic       test,
     input  logic [6:0] tcount,
+    input  logic [5:0] trim,
     output logic [9:0] d,
     output logic       eoc,
     output logic       unres,
@@ -26,6 +27,8 @@ module thole_sar_model (
     logic       sample, sel_in, sel_test, cmp_en;
     logic [8:1] ctlp_h, ctlp_l, ctln_h, ctln_l;
     logic       ctlp_0, ctln_0;
+    logic [5:0] trp_mv, trn_mv;
+    logic       trp_rest, trn_rest;
     logic       cmp_clk, cmp_outp, cmp_outn, cmp_valid;
 
     sar_ctrl controller (.*);

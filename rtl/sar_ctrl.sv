@@ -10,6 +10,7 @@ module sar_ctrl (
     input  logic       soc,
     input  logic       test,
     input  logic [6:0] tcount,
+    input  logic [5:0] trim,
     input  logic       cmp_outp,
     input  logic       cmp_outn,
     input  logic       cmp_valid,
@@ -31,7 +32,11 @@ module sar_ctrl (
     output logic       ctlp_0,
     output logic [8:1] ctln_h,
     output logic [8:1] ctln_l,
-    output logic       ctln_0
+    output logic       ctln_0,
+    output logic [5:0] trp_mv,
+    output logic       trp_rest,
+    output logic [5:0] trn_mv,
+    output logic       trn_rest
 );
 
     // -----------------------------------------------------------------------
@@ -249,6 +254,38 @@ module sar_ctrl (
             sel_test <=  test_wanted;
         end
     end
+
+    // -----------------------------------------------------------------------
+    // Offset trim, rising edge
+    // -----------------------------------------------------------------------
+    // TRIM is taken with every SOC that the controller takes, like TEST and
+    // TCOUNT, so a change never lands inside a frame. A code k acts as
+    // k + 1/2 steps, from -31.5 at -32 to +31.5 at +31, each code one step:
+    // the sign bit s sets the direction, and the magnitude m is the other
+    // bits, inverted when s is set. The two top plates move in opposite
+    // directions, so on each side unit i (4 to 0) moves its plate by 2^i
+    // half steps, and unit 5, which always moves, by a quarter step.
+    //
+    // Every unit of the p side rests at s and moves to the complement where
+    // m uses it, which is the level of its own bit k[i]; unit 5 moves to ~s.
+    // The n side is the complement of the p side throughout. The analog
+    // side holds each unit at its rest level until the sampling gate has
+    // fallen, then sets the moved level.
+
+    logic [5:0] trim_taken;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trim_taken <= 6'd0;
+        end else if (frame_end && soc) begin
+            trim_taken <= trim;
+        end
+    end
+
+    assign trp_rest = trim_taken[5];
+    assign trp_mv   = {~trim_taken[5], trim_taken[4:0]};
+    assign trn_rest = ~trp_rest;
+    assign trn_mv   = ~trp_mv;
 
     // -----------------------------------------------------------------------
     // Result outputs, rising edge

@@ -5,8 +5,9 @@
 `timescale 1ns/1ps
 
 module sar_ctrl_cosim (
-    input  logic [13:0]  din,
-    output logic [53:32] dout_high,
+    input  logic [19:0]  din,
+    output logic [67:64] dout_top,
+    output logic [63:32] dout_high,
     output logic [31:0]  dout_low
 );
 
@@ -15,13 +16,16 @@ module sar_ctrl_cosim (
     logic       sample, sel_in, sel_test, cmp_en;
     logic [8:1] ctlp_h, ctlp_l, ctln_h, ctln_l;
     logic       ctlp_0, ctln_0;
+    logic [5:0] trp_mv, trn_mv;
+    logic       trp_rest, trn_rest;
 
     sar_ctrl controller (
-        .clk       (din[13]),
-        .rst_n     (din[12]),
-        .soc       (din[11]),
-        .test      (din[10]),
-        .tcount    (din[9:3]),
+        .clk       (din[19]),
+        .rst_n     (din[18]),
+        .soc       (din[17]),
+        .test      (din[16]),
+        .tcount    (din[15:9]),
+        .trim      (din[8:3]),
         .cmp_outp  (din[2]),
         .cmp_outn  (din[1]),
         .cmp_valid (din[0]),
@@ -41,35 +45,45 @@ module sar_ctrl_cosim (
         .ctlp_0    (ctlp_0),
         .ctln_h    (ctln_h),
         .ctln_l    (ctln_l),
-        .ctln_0    (ctln_0)
+        .ctln_0    (ctln_0),
+        .trp_mv    (trp_mv),
+        .trp_rest  (trp_rest),
+        .trn_mv    (trn_mv),
+        .trn_rest  (trn_rest)
     );
 
     // ivlng maps the ports in declaration order and each vector MSB first,
-    // so the first node of a d_cosim list is din[13] or dout[53]. The
-    // outputs are split at bit 32 because ivlng hangs on a port wider than
-    // 32 bits. On the SPICE side they still read as one list dout[53:0].
+    // so the first node of a d_cosim list is din[19] or dout[67]. The
+    // outputs are split at bits 64 and 32 because ivlng hangs on a port
+    // wider than 32 bits. On the SPICE side they still read as one list
+    // dout[67:0].
     //
     //   din     signal          dout     signal
-    //   13      clk             53:44    d[9:0]
-    //   12      rst_n           43       eoc
-    //   11      soc             42       unres
-    //   10      test            41       tm_bit
-    //   9:3     tcount[6:0]     40       tm_strobe
-    //   2       cmp_outp        39       tm_done
-    //   1       cmp_outn        38       err
-    //   0       cmp_valid       37       sample
-    //                           36       sel_in
-    //                           35       sel_test
-    //                           34       cmp_en
-    //                           33:26    ctlp_h[8:1]
-    //                           25:18    ctlp_l[8:1]
-    //                           17       ctlp_0
-    //                           16:9     ctln_h[8:1]
-    //                           8:1      ctln_l[8:1]
-    //                           0        ctln_0
-    assign {dout_high, dout_low} = {d, eoc, unres, tm_bit, tm_strobe, tm_done, err,
-                                    sample, sel_in, sel_test, cmp_en,
-                                    ctlp_h, ctlp_l, ctlp_0,
-                                    ctln_h, ctln_l, ctln_0};
+    //   19      clk             67:58    d[9:0]
+    //   18      rst_n           57       eoc
+    //   17      soc             56       unres
+    //   16      test            55       tm_bit
+    //   15:9    tcount[6:0]     54       tm_strobe
+    //   8:3     trim[5:0]       53       tm_done
+    //   2       cmp_outp        52       err
+    //   1       cmp_outn        51       sample
+    //   0       cmp_valid       50       sel_in
+    //                           49       sel_test
+    //                           48       cmp_en
+    //                           47:40    ctlp_h[8:1]
+    //                           39:32    ctlp_l[8:1]
+    //                           31       ctlp_0
+    //                           30:23    ctln_h[8:1]
+    //                           22:15    ctln_l[8:1]
+    //                           14       ctln_0
+    //                           13:8     trp_mv[5:0]
+    //                           7        trp_rest
+    //                           6:1      trn_mv[5:0]
+    //                           0        trn_rest
+    assign {dout_top, dout_high, dout_low} = {d, eoc, unres, tm_bit, tm_strobe, tm_done, err,
+                                              sample, sel_in, sel_test, cmp_en,
+                                              ctlp_h, ctlp_l, ctlp_0,
+                                              ctln_h, ctln_l, ctln_0,
+                                              trp_mv, trp_rest, trn_mv, trn_rest};
 
 endmodule

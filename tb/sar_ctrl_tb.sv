@@ -42,6 +42,7 @@ module sar_ctrl_tb;
     logic       soc;
     logic       test;
     logic [6:0] tcount;
+    logic [5:0] trim;
     logic       cmp_outp, cmp_outn, cmp_valid;
 
     logic [9:0] d;
@@ -49,6 +50,8 @@ module sar_ctrl_tb;
     logic       sample, sel_in, sel_test, cmp_en;
     logic [8:1] ctlp_h, ctlp_l, ctln_h, ctln_l;
     logic       ctlp_0, ctln_0;
+    logic [5:0] trp_mv, trn_mv;
+    logic       trp_rest, trn_rest;
 
     sar_ctrl dut (
         .clk       (clk),
@@ -56,6 +59,7 @@ module sar_ctrl_tb;
         .soc       (soc),
         .test      (test),
         .tcount    (tcount),
+        .trim      (trim),
         .cmp_outp  (cmp_outp),
         .cmp_outn  (cmp_outn),
         .cmp_valid (cmp_valid),
@@ -75,7 +79,11 @@ module sar_ctrl_tb;
         .ctlp_0    (ctlp_0),
         .ctln_h    (ctln_h),
         .ctln_l    (ctln_l),
-        .ctln_0    (ctln_0)
+        .ctln_0    (ctln_0),
+        .trp_mv    (trp_mv),
+        .trp_rest  (trp_rest),
+        .trn_mv    (trn_mv),
+        .trn_rest  (trn_rest)
     );
 
     wire [53:0] outputs = {d, eoc, unres, tm_bit, tm_strobe, tm_done, err,
@@ -453,6 +461,7 @@ module sar_ctrl_tb;
         test_index         = 0;
         seed               = 11;
         {soc, test, tcount}             = '0;
+        trim                            = '0;
         dropped            = 1'b0;
         foreach (x_test[i]) x_test[i] = 0.0;
 
