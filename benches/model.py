@@ -56,9 +56,23 @@ LINE_PORTS = [f"ctl_h{group}" for group in range(8, 0, -1)] + \
              [f"ctl_l{group}" for group in range(8, 0, -1)] + ["ctl_0"]
 FIXED_PORTS = ("vss", "vref", "vdd")
 
+# Trim units 5 to 0, as the controller's trp_mv, and the ports that hold
+# them at rest in the AC runs: the rest level low and the bridge free, as
+# in a conversion.
+TRIM_PORTS = [f"ctl_t{unit}" for unit in range(5, -1, -1)]
+TRIM_REST_PORTS = ("ctl_tr", "trk")
+
 MODEL_SOURCES = ["model/model_tb.sv", "model/thole_sar_model.sv", "model/signal_path.sv",
                  "model/top_plate.sv", "model/vtc_comparator.sv", "rtl/sar_ctrl.sv"]
 COSIM_SOURCES = ["rtl/sar_ctrl_cosim.sv", "rtl/sar_ctrl.sv"]
+TRIM_SOURCES = ["model/trim_tb.sv", *MODEL_SOURCES[1:]]
+
+# The tester's procedure runs on dies whose offsets spread evenly over the
+# trim range that the datasheet gives, with the comparator's noise.
+TRIM_DIES = 1000
+TRIM_RANGE_MV = 5.0
+TRIM_COUNT = 64
+TRIM_SEED = 5
 
 
 class ModelError(Exception):
@@ -185,6 +199,11 @@ def cdac_units(text):
     for name, nodes, model, parameters in instances:
         devices += leaf_devices(subcircuits, model, nodes, [(name, parameters)])
 
+    # The trim's bridge capacitor has its other plate on a net that carries
+    # plates of capacitors away from the top plate, the trim units.
+    bridges = {node for nodes, model, _ in devices if model == UNIT_DEVICE and "top" not in nodes[:2]
+               for node in nodes[:2] if node not in FIXED_PORTS}
+
     # Units with no plate on top are dummies.
     on_bottom, sizes, transistors = {}, set(), []
     for nodes, model, parameters in devices:
@@ -196,6 +215,8 @@ def cdac_units(text):
             if "top" not in nodes[:2]:
                 continue
             bottom = nodes[1] if nodes[0] == "top" else nodes[0]
+            if bottom in bridges:
+                continue
             on_bottom[bottom] = on_bottom.get(bottom, 0) + 1
             sizes.add((parameters.get("w"), parameters.get("l")))
         elif "fet" in model:
@@ -502,6 +523,9 @@ def top_plate_deck(settings, ports, unit):
     time."""
     rest = {"top": "top", "vref": "vref", "vdd": "vdd", "vss": "0"}
     reset = {port: port.startswith("ctl_h") or port == "ctl_0" for port in LINE_PORTS}
+    missing = [port for port in [*TRIM_PORTS, *TRIM_REST_PORTS] if port not in ports]
+    if missing:
+        raise ModelError(f"netlist: cdac_half has no port {missing[0]}")
     width, length = unit
     deck = ["top plate: capacitance of the top plate, of each control line and of one unit",
             f".include {settings['header']}",
@@ -512,6 +536,7 @@ def top_plate_deck(settings, ports, unit):
             "* CDAC half in its reset state, each line from its own source",
             "xdac   " + " ".join(rest.get(port, port) for port in ports) + "  cdac_half"]
     deck += [f"v{port:<6} {port:<6} 0  {'{vdd}' if reset[port] else '0'}" for port in LINE_PORTS]
+    deck += [f"v{port:<6} {port:<6} 0  0" for port in [*TRIM_PORTS, *TRIM_REST_PORTS]]
     deck += ["* switch in hold, comparator core joined and in its reset phase, with its bias",
              "vin    vin_src 0  0.6",
              "rin    vin_src vin 100",
@@ -561,6 +586,15 @@ def top_plate_deck(settings, ports, unit):
                  f"let line{index} = (real(v(top)) - $base)*$ctop",
                  f"echo \"line_farad {index} $&line{index}\"",
                  f"alter v{port} dc = 0"]
+
+    # Each trim unit at VREF moves the top plate through the bridge, which
+    # floats as it does after the hold edge.
+    for index, port in enumerate(TRIM_PORTS):
+        deck += [f"alter v{port} dc = $&supply",
+                 "ac lin 1 10k 10k",
+                 f"let trim{index} = real(v(top)) - $base",
+                 f"echo \"trim_share {index} $&trim{index}\"",
+                 f"alter v{port} dc = 0"]
     deck += [".endc", ".end"]
     return "\n".join(deck) + "\n"
 
@@ -596,7 +630,23 @@ def top_plate(settings, folder, ports, units):
     parasitic = found["ctop_f"] - ct
     if parasitic <= 0:
         raise ModelError("top_plate: the parasitic is not positive")
-    return {"unit": found["unit_f"], "lines": weights, "ct": ct, "parasitic": parasitic, "gate": gate}
+    shares = trim_shares([values[0] for values in rows(text, "trim_share", len(TRIM_PORTS), "top_plate")])
+    return {"unit": found["unit_f"], "lines": weights, "ct": ct, "parasitic": parasitic, "gate": gate,
+            "trim": [settings["vref"] * share for share in shares]}
+
+
+def trim_shares(shares):
+    """Checks the trim units' shares of VREF on the top plate, units 5 to 0:
+    unit 5 about half of unit 0, each of units 4 to 0 twice the next."""
+    if min(shares) <= 0:
+        raise ModelError("top_plate: a trim unit does not move the top plate up")
+    quarter, binary = shares[0], shares[1:]
+    for upper, lower in zip(binary, binary[1:]):
+        if not 1.9 < upper / lower < 2.1:
+            raise ModelError(f"top_plate: trim units weigh {upper / lower:.3f} to one, not two")
+    if not 0.4 < quarter / binary[-1] < 0.6:
+        raise ModelError(f"top_plate: trim unit 5 weighs {quarter / binary[-1]:.3f} of unit 0")
+    return shares
 
 
 def full_scale(settings, cdac):
@@ -622,6 +672,7 @@ def parameter_file(settings, units, cdac, table, vtc, noise, sigma, hold):
         ("real", "PARASITIC_FARAD", f"{cdac['parasitic']:.6e}"),
         ("real", "GATE_FARAD", f"{cdac['gate']:.6e}"),
         ("integer", "LINES", f"{len(lines)}"),
+        ("integer", "TRIM_UNITS", f"{len(cdac['trim'])}"),
         ("integer", "FIXED_UNITS", f"{fixed}"),
         ("integer", "RON_POINTS", f"{len(table)}"),
         ("real", "RON_STEP", f"{RON_STEP:.6g}"),
@@ -648,6 +699,12 @@ def parameter_file(settings, units, cdac, table, vtc, noise, sigma, hold):
              "function automatic real line_capacitance(input integer line);",
              "    case (line)"]
     text += [f"        {index:>2}:      return {farad:.6e};" for index, farad in enumerate(cdac["lines"])]
+    text += ["        default: return 0.0;", "    endcase", "endfunction", "",
+             "// top-plate move of each trim unit from ground to VREF in V, units 5 to 0",
+             "function automatic real trim_volts(input integer unit);",
+             "    case (unit)"]
+    text += [f"        {unit:>2}:      return {volts:.6e};"
+             for unit, volts in zip(range(len(cdac["trim"]) - 1, -1, -1), cdac["trim"])]
     text += ["        default: return 0.0;", "    endcase", "endfunction", "",
              f"// sampler resistance in ohm, input at {RON_STEP:g} V a point from 0 V",
              "function automatic real ron_point(input integer index);",
@@ -692,6 +749,40 @@ def run_model(folder, arguments, expected):
     return model_output(done.stdout, expected, source)
 
 
+def trim_output(text, expected):
+    """(offset mV, trimmed code, residual mV) of each die of a trim run."""
+    dies, total = [], None
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            if len(words) == 5 and words[0] == "die" and int(words[1]) == len(dies):
+                offset, code, residual = float(words[2]), int(words[3]), float(words[4])
+                if not (math.isfinite(offset) and math.isfinite(residual) and -32 <= code <= 31):
+                    raise ValueError
+                dies.append((offset, code, residual))
+                continue
+            if len(words) == 2 and words[0] == "dies" and total is None:
+                total = int(words[1])
+                continue
+        except ValueError:
+            pass
+        raise ModelError(f"model trim: unparsed line {line!r}")
+    if total != expected or len(dies) != expected:
+        raise ModelError(f"model trim: {len(dies)} dies, {expected} expected")
+    return dies
+
+
+def trim_population(folder):
+    build(TRIM_SOURCES, folder / "trim.vvp", [folder])
+    done = subprocess.run(["vvp", "-n", str(folder / "trim.vvp"), f"+dies={TRIM_DIES}",
+                           f"+range={TRIM_RANGE_MV * 1e-3:.6g}", f"+count={TRIM_COUNT}", f"+seed={TRIM_SEED}"],
+                          capture_output=True, text=True, cwd=folder)
+    if done.returncode != 0 or done.stderr.strip():
+        raise ModelError(f"model trim: {(done.stderr or done.stdout).strip()[:300]}")
+    (folder / "trim_dies.txt").write_text(done.stdout)
+    return trim_output(done.stdout, TRIM_DIES)
+
+
 def dc_comparison(transistor, modelled, transistor_log, model_log):
     """Prints both codes and residues of every level and returns the number
     of levels whose codes differ away from a transition."""
@@ -727,7 +818,8 @@ def bench(settings):
     folder = Path(settings["dir"])
     header = Path(settings["header"]).read_text()
     netlist = Path(settings["netlist"]).read_text()
-    for stale in ("sine_codes.txt", "ramp_codes.txt", "dc_levels.txt", "model_params.svh", "model.vvp"):
+    for stale in ("sine_codes.txt", "ramp_codes.txt", "dc_levels.txt", "model_params.svh", "model.vvp",
+                  "trim.vvp", "trim_dies.txt"):
         (folder / stale).unlink(missing_ok=True)
 
     units = cdac_units(netlist)
@@ -760,6 +852,7 @@ def bench(settings):
         _, ramp_unresolved = run_model(folder, ["+mode=ramp", f"+samples={ramp_samples}", f"+from={-edge:.9f}",
                                                 f"+to={edge:.9f}", "+codes=ramp_codes.txt"], ramp_samples)
         ramp = read_record(folder / "ramp_codes.txt", ramp_samples)
+        dies = trim_population(folder)
     except BaseException:
         dc_run.stop()
         raise
@@ -805,6 +898,8 @@ def bench(settings):
         ("unresolved", sine_unresolved + ramp_unresolved + dc_unresolved, "d"),
         ("agree_lsb", max(abs(model - real) for (_, model), (_, real) in zip(modelled, transistor)), "d"),
         ("far_mismatches", comparison, "d"),
+        ("trim_step_mv", 2 * cdac["trim"][-1] * 1e3, ".4f"),
+        ("trim_residual_mv", max(abs(residual) for _, _, residual in dies), ".4f"),
     ]
 
 

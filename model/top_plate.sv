@@ -15,6 +15,8 @@ module top_plate #(
     input  logic [8:1] ctl_h,
     input  logic [8:1] ctl_l,
     input  logic       ctl_0,
+    input  logic [5:0] trim_mv,
+    input  logic       trim_rest,
     output real        top
 );
 
@@ -127,6 +129,23 @@ module top_plate #(
     end
 
     // -----------------------------------------------------------------------
+    // Trim
+    // -----------------------------------------------------------------------
+    // The bridge is held at the rest level while the switch tracks, so the
+    // sample does not see the trim. Once the sampling gate has fallen, each
+    // unit whose moved level differs from the rest level moves the plate
+    // by its own share of VREF, before the first decision.
+
+    function automatic real trim_shift;
+        real shift;
+        shift = 0.0;
+        for (int unit = 0; unit < TRIM_UNITS; unit++)
+            if (trim_mv[unit] != trim_rest)
+                shift = trim_mv[unit] ? shift + trim_volts(unit) : shift - trim_volts(unit);
+        return shift;
+    endfunction
+
+    // -----------------------------------------------------------------------
     // Hold and CDAC steps
     // -----------------------------------------------------------------------
     // A bottom plate moved between 0 and VREF since the hold edge moves the
@@ -153,7 +172,8 @@ module top_plate #(
         settle();
         held        = plate + noisy * $sqrt(BOLTZMANN * TEMP_KELVIN / sampled_farad)
                                       * $dist_normal(seed, 0, 1000000) * 1.0e-6;
-        held        = VREF / 2.0 + (held - VREF / 2.0) * HOLD_GAIN * sampled_farad / total_farad;
+        held        = VREF / 2.0 + (held - VREF / 2.0) * HOLD_GAIN * sampled_farad / total_farad
+                    + trim_shift();
         bottom_held = bottom;
         top         = held;
     end

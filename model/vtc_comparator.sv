@@ -29,9 +29,14 @@ module vtc_comparator #(
     real    lead;
     real    delay;
 
+    // Offset of one die of a population, set by a test bench on top of the
+    // offset of the core run
+    real    die_offset;
+
     initial begin
         seed       = SEED;
         noisy      = !$test$plusargs("noiseless");
+        die_offset = 0.0;
         evaluation = 0;
         resolved   = 0;
         outp       = 1'b0;
@@ -60,7 +65,7 @@ module vtc_comparator #(
         valid      = 1'b0;
         evaluation = evaluation + 1;
         draw       = $dist_normal(seed, 0, 1000000) * 1.0e-6;
-        lead       = GAIN * (inp - inn - OFFSET + noisy * NOISE * draw);
+        lead       = GAIN * (inp - inn - OFFSET - die_offset + noisy * NOISE * draw);
         delay      = regeneration(lead);
         resolved  <= #(delay) evaluation;
     end

@@ -5,8 +5,9 @@
 // 2026-12-25, extracted core), with the unit mismatch set to 0 so that every
 // input has one expected code. Each line's capacitance is its unit count
 // times the unit, as the schematic CDAC gives it, the comparator's share of
-// the top plate is left at 0 and the hold gain at 1. VTC_GAIN in ns/V,
-// times in ns, the rest in SI units.
+// the top plate is left at 0 and the hold gain at 1. The trim units' moves
+// are those of the block run of design notes Section 1.13 at tt. VTC_GAIN
+// in ns/V, times in ns, the rest in SI units.
 
 localparam real    VREF            = 1.2;
 localparam real    HOLD_GAIN       = 1.0;
@@ -18,6 +19,7 @@ localparam real    UNIT_SIGMA      = 0.0;
 localparam real    PARASITIC_FARAD = 2.048600e-13;
 localparam real    GATE_FARAD      = 0.0;
 localparam integer LINES           = 17;
+localparam integer TRIM_UNITS      = 6;
 localparam integer FIXED_UNITS     = 1;
 localparam integer RON_POINTS      = 25;
 localparam real    RON_STEP        = 0.05;
@@ -75,6 +77,19 @@ function automatic real line_capacitance(input integer line);
         14:      return 3.969000e-14;
         15:      return 1.984500e-14;
         16:      return 1.984500e-14;
+        default: return 0.0;
+    endcase
+endfunction
+
+// top-plate move of each trim unit from ground to VREF in V, units 5 to 0
+function automatic real trim_volts(input integer unit);
+    case (unit)
+         5:      return 5.470000e-05;
+         4:      return 1.640000e-03;
+         3:      return 8.200000e-04;
+         2:      return 4.100000e-04;
+         1:      return 2.050000e-04;
+         0:      return 1.025000e-04;
         default: return 0.0;
     endcase
 endfunction

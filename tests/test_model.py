@@ -322,6 +322,66 @@ class Hold(unittest.TestCase):
             model.hold_fit(points)
 
 
+class Trim(unittest.TestCase):
+    SHARES = [4.6e-5, 1.37e-3, 6.85e-4, 3.42e-4, 1.71e-4, 8.55e-5]
+
+    def test_bridge_left_out_of_the_units(self):
+        lines, fixed, unit = model.cdac_units(cdac_text())
+        self.assertEqual(sum(lines) + fixed, 512)
+        self.assertEqual(unit, (3.0, 3.0))
+
+    def test_bridge_without_units_fails(self):
+        text = cdac_text(*((f"xt{unit}   bridge  bottom_t{unit}", f"xt{unit}   top  bottom_t{unit}")
+                           for unit in range(5)),
+                         ("xt5   bridge  bottom_t5", "xt5   top  bottom_t5"))
+        with self.assertRaises(model.ModelError):
+            model.cdac_units(text)
+
+    def test_shares(self):
+        self.assertEqual(model.trim_shares(self.SHARES), self.SHARES)
+
+    def test_units_swapped_fail(self):
+        shares = list(self.SHARES)
+        shares[2], shares[3] = shares[3], shares[2]
+        with self.assertRaises(model.ModelError):
+            model.trim_shares(shares)
+
+    def test_unit_of_double_size_fails(self):
+        shares = list(self.SHARES)
+        shares[4] *= 2
+        with self.assertRaises(model.ModelError):
+            model.trim_shares(shares)
+
+    def test_quarter_unit_of_wrong_size_fails(self):
+        for factor in (2, 0.5):
+            shares = list(self.SHARES)
+            shares[0] *= factor
+            with self.assertRaises(model.ModelError):
+                model.trim_shares(shares)
+
+    def test_downward_unit_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.trim_shares([-share for share in self.SHARES])
+
+    def test_dies(self):
+        text = "die 0 -4.999200 -25 -0.062683\ndie 1 0.536405 2 -0.075867\ndies 2\n"
+        dies = model.trim_output(text, 2)
+        self.assertEqual(dies[1], (0.536405, 2, -0.075867))
+        self.assertEqual(max(abs(residual) for _, _, residual in dies), 0.075867)
+
+    def test_garbled_die_fails(self):
+        for text in ("die 0 -4.9 -25 x\ndies 1\n", "die 0 -4.9 40 -0.06\ndies 1\n",
+                     "die 1 -4.9 -25 -0.06\ndies 1\n", "die 0 -4.9 -25 -0.06\nwarning\ndies 1\n"):
+            with self.assertRaises(model.ModelError):
+                model.trim_output(text, 1)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.trim_output("die 0 -4.9 -25 -0.06\ndies 1\n", 2)
+        with self.assertRaises(model.ModelError):
+            model.trim_output("die 0 -4.9 -25 -0.06\n", 1)
+
+
 class Setup(unittest.TestCase):
     def test_matching_constant(self):
         with tempfile.TemporaryDirectory() as folder:
