@@ -873,6 +873,9 @@ rows, each with the neighbours that the block's bench places around it.
 
 The layout area of each block and the capacitance of its extracted wiring are
 given below, from the LVS and extraction steps of the same configurations.
+The CDAC half's figures come from the signoff run of signoff/cdac_half.toml
+of 2026-12-26, with the trim units, the bridge capacitor and their drivers
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -894,8 +897,8 @@ given below, from the LVS and extraction steps of the same configurations.
      - 4196.7
      - 647.6
    * - CDAC half with bottom-plate drivers
-     - 19424.0
-     - 2168.2
+     - 21193.2
+     - 2373.6
 
 5. Input range and gain error
 =============================

@@ -760,6 +760,45 @@ Magic filled the gap, and the KLayout deck found the filled implant
 narrower than 0.38 um at its corners (psdm.2). The taps are now 0.2 um
 shorter than the row.
 
+4.16 Bridge beside the top-plate strips
+---------------------------------------
+
+In the first drawing of the trim column the bridge strip ran 3.6 and 4.2 um
+from the top-plate strips of the columns on either side, along the whole
+stack of trim units, and the contact of the bridge capacitor covered its
+MIM. The extraction put 5.8 fF between top and bridge, against about 31 fF
+of bridge capacitor (extracted CDAC half of 2026-12-26). That coupling acts
+as part of the bridge capacitor but does not follow the MIMs across the
+corners. With the contact cut to a band under the top-plate bus it was
+4.9 fF, and the trim step read 0.2185 mV at tt, close to the 0.22 mV bound
+(a block run of both switches, both CDAC halves with their trim, the timer,
+the kit muxes and the comparator apart, extracted CDAC, signoff sim of
+2026-12-26, step taken from the moves at codes 31 and 0). A vss strip on
+metal4 now runs along each side of the bridge strip, and top to bridge
+reads 0.86 fF.
+
+4.17 Trim step short with the shielded bridge
+---------------------------------------------
+
+The shields put 15 fF on the bridge, and with a bridge capacitor of
+4 x 3.5 um the extracted trim step fell to 0.1896 mV at tt, below 0.19 mV
+(the block run of Section 4.16). Shields beside the top-plate strips
+instead gave 0.1909 mV and added 17 fF to the top plate. The bridge
+capacitor is now 4 x 3.7 um in the schematic and the layout. The extracted
+step reads 0.1986, 0.1994 and 0.1975 mV at tt, ss_cold and ff_hot, and the
+schematic CDAC gives 0.2144 mV at tt. Code 31 now moves the plate difference
+by 6.273 mV on the extraction and 6.762 mV on the schematic at tt (same
+block run, signoff sim of 2026-12-26).
+
+4.18 First DRC of the trim column
+---------------------------------
+
+The metal3 pad of the via stack that takes the bridge down to the reset TG
+was 0.46 um square, below the minimum area of 0.24 um2 (met3.6). The
+shields' via3 sat on 0.3 um metal4 (met4.3), and the pad added for it put
+the right shield 0.27 um from the bridge (met4.2). The stack's pad is now
+0.5 um square, and the right shield lies 0.1 um further out.
+
 5. Controller flow
 ==================
 

@@ -5,7 +5,9 @@
 # carries its top plate on one metal4 strip over the MIM plates, and the
 # bottom plates reach metal1 lines in the channel to the right of the
 # column, clear of the strip. The lines run down to one metal2 bus a net
-# below the array, and the drivers sit in one row under the buses.
+# below the array, and the drivers sit in one row under the buses. The
+# middle column holds no array unit but the offset trim, whose drivers and
+# bridge reset form a second row below the first.
 
 drc off
 snap internal
@@ -46,11 +48,12 @@ set quarter {
     . . . 5 4 8 7 8 6 7 8
 }
 
-# Centre block, six columns by four rows about the centre of the array.
-# The lower unit row is the upper one turned through 180 degrees, with each
-# single unit swapped for its partner (H1 and L1, G0 and the fixed unit),
-# so each G2 half sits on two sites point-symmetric about the centre. The
-# dummies (-) around them are the room of the trim units.
+# Centre block, six columns by four rows about the centre of the array,
+# split by the trim column. The lower unit row is the upper one turned
+# through 180 degrees, with each single unit swapped for its partner (H1
+# and L1, G0 and the fixed unit), so each G2 half sits on two sites
+# point-symmetric about the centre. The dummies (-) give the small groups
+# array units as neighbours.
 set centre {
     -   -   -   -   -   -
     -   h2  h1  0   l2  -
@@ -66,14 +69,15 @@ set centre {
 # plate 1.34 um from its neighbour's MIM (capm.11). The MIM contact is
 # inset 0.3 um, so that a via4 fits between two contacts of a column, and
 # the top-plate strip covers it with 0.05 um to spare, which keeps the strip
-# 0.39 um inside the plate edges.
+# 0.39 um inside the plate edges. The middle column is the trim column, and
+# the quarters fill the columns either side of it.
 
 set pitchx  5.9
 set pitchy  4.5
-set columns 24
+set columns 25
 set rows    26
-set active_columns [expr {$columns - 2}]
-set active_rows    [expr {$rows - 2}]
+set middle  [expr {$columns / 2}]
+set active_rows [expr {$rows - 2}]
 
 set plate   3.28
 set inset   0.14
@@ -99,6 +103,7 @@ proc square {layer xc yc size} {
 
 proc netof {half} {
     switch $half {
+        trim    { return {} }
         fix     { return vss }
         -       { return vss }
         default { return bottom_$half }
@@ -118,6 +123,8 @@ for {set i 0} {$i < $columns} {incr i} {
     for {set j 0} {$j < $rows} {incr j} {
         if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
             set site($i,$j) ring
+        } elseif {$i == $middle} {
+            set site($i,$j) trim
         }
     }
 }
@@ -136,13 +143,12 @@ foreach line [split [string trim $quarter] \n] {
 }
 
 proc quad {c r} {
-    global active_columns active_rows
-    set a0 [expr {$active_columns / 2}]
+    global middle active_rows
     set b0 [expr {$active_rows / 2}]
-    list [expr {$a0 + $c + 1}] [expr {$b0 + $r + 1}] \
-         [expr {$a0 - $c}]     [expr {$b0 + $r + 1}] \
-         [expr {$a0 + $c + 1}] [expr {$b0 - $r}] \
-         [expr {$a0 - $c}]     [expr {$b0 - $r}]
+    list [expr {$middle + $c + 1}] [expr {$b0 + $r + 1}] \
+         [expr {$middle - $c - 1}] [expr {$b0 + $r + 1}] \
+         [expr {$middle + $c + 1}] [expr {$b0 - $r}] \
+         [expr {$middle - $c - 1}] [expr {$b0 - $r}]
 }
 
 foreach group {8 7 6 5 4 3} {
@@ -172,12 +178,13 @@ foreach group {8 7 6 5 4 3} {
 # centre block
 set lines [split [string trim $centre] \n]
 set cwidth [llength [lindex $lines 0]]
-set i0 [expr {($columns - $cwidth) / 2}]
+set i0 [expr {$middle - $cwidth / 2}]
 set j0 [expr {($rows + [llength $lines]) / 2 - 1}]
 set k 0
 foreach line $lines {
     set i $i0
     foreach half $line {
+        if {$i == $middle} { incr i }
         set site($i,[expr {$j0 - $k}]) $half
         incr i
     }
@@ -207,6 +214,7 @@ set order {
 }
 
 for {set i 1} {$i < $columns - 1} {incr i} {
+    if {$i == $middle} { continue }
     set nets {}
     for {set j 1} {$j < $rows - 1} {incr j} {
         set net [netof $site($i,$j)]
@@ -262,6 +270,7 @@ proc stub {i j} {
 
 for {set i 0} {$i < $columns} {incr i} {
     for {set j 0} {$j < $rows} {incr j} {
+        if {$site($i,$j) eq "trim"} { continue }
         mim $i $j
         if {$site($i,$j) ne "ring"} { stub $i $j }
     }
@@ -311,14 +320,16 @@ for {set i 0} {$i < $columns} {incr i} {
 # ===========================================================================
 # Top plate
 # ===========================================================================
-# A metal4 strip over each active column, joined by a bus in the gap under
-# the top row of the ring, where no line runs. A strip stops 0.45 um short
-# of a dummy's island (met4.5b) and steps over it on metal5.
+# A metal4 strip over each active column but the trim column, joined by a
+# bus in the gap under the top row of the ring, where no line runs. A strip
+# stops 0.45 um short of a dummy's island (met4.5b) and steps over it on
+# metal5.
 
 set topbus0 [expr {[sy [expr {$rows - 2}]] + 3.0}]
 set topbus1 [expr {[sy [expr {$rows - 1}]] + 0.14 - 0.45}]
 
 for {set i 1} {$i < $columns - 1} {incr i} {
+    if {$i == $middle} { continue }
     set x [sx $i]
     set runs {}
     set j 1
@@ -360,10 +371,102 @@ set exit1 [expr {[sx $exitcolumn] + 5.54}]
 rect m4 $exit0 $topbus0 $exit1 [expr {$yt + $outer}]
 
 # ===========================================================================
+# Trim column
+# ===========================================================================
+# The bridge capacitor sits at the top of the middle column, where its MIM
+# contact joins the top-plate bus, and the trim groups stack below it, each
+# on one metal3 plate that reaches its line from its lowest unit. The bridge
+# is one metal4 strip over the trim MIMs, clear of the top plate, from a
+# via3 on the bridge capacitor's plate down to the ring, where it leaves
+# between two ring islands for the reset TG. The top-plate strips of the
+# columns beside it put 5 fF on the bridge, a sixth of the bridge
+# capacitor, so a vss strip on metal4 runs along each side.
+
+set trim {
+    t4  16  2
+    t3   8  2
+    t2   4  2
+    t1   2  2
+    t0   1  2
+    t5   1  1
+}
+
+set trimx      0.3
+set unitgap    0.84
+set groupgap   1.5
+set trimtrack  3.45
+set trimpitch  0.45
+
+set xm [sx $middle]
+set unit0 [expr {$xm + $trimx}]
+set unit1 [expr {$unit0 + 2.0}]
+set bridge0 [expr {$unit0 + 0.25}]
+set bridge1 [expr {$unit0 + 1.75}]
+
+# Bridge capacitor, 4 x 3.7 um, 1.34 um below the ring's sheet (capm.11).
+# Its contact is a band under the bus, because the extraction counts the
+# metal4 over a MIM as top plate to bridge.
+set cbtop [expr {[sy [expr {$rows - 1}]] - 1.36}]
+set cbbottom [expr {$cbtop - 3.7}]
+set cbleft [expr {$xm - 0.4}]
+set cbright [expr {$cbleft + 4.0}]
+set tongue [expr {$cbbottom - 0.75}]
+rect m3 [expr {$cbleft - 0.14}] $tongue [expr {$cbright + 0.14}] [expr {$cbtop + 0.14}]
+rect mimcap $cbleft $cbbottom $cbright $cbtop
+rect mimcc [expr {$cbleft + 0.3}] [expr {$cbtop - 0.8}] [expr {$cbright - 0.3}] [expr {$cbtop - 0.3}]
+rect m4 [expr {$cbleft + 0.25}] [expr {$cbtop - 0.85}] [expr {$cbright - 0.25}] [expr {$topbus0 + 0.1}]
+square via3 [expr {($bridge0 + $bridge1) / 2.0}] [expr {$cbbottom - 0.45}] 0.32
+
+# groups, from the top
+set y [expr {$tongue - 1.36}]
+set k 0
+foreach {group count height} $trim {
+    set net bottom_$group
+    set top $y
+    for {set n 0} {$n < $count} {incr n} {
+        rect mimcap $unit0 [expr {$y - $height}] $unit1 $y
+        rect mimcc [expr {$unit0 + 0.3}] [expr {$y - $height + 0.3}] [expr {$unit1 - 0.3}] [expr {$y - 0.3}]
+        set bottom [expr {$y - $height}]
+        set y [expr {$bottom - $unitgap}]
+    }
+    rect m3 [expr {$unit0 - 0.14}] [expr {$bottom - 0.14}] [expr {$unit1 + 0.14}] [expr {$top + 0.14}]
+
+    # stub on the lowest unit, as on an array unit
+    set tx [expr {$xm + $trimtrack + $k * $trimpitch}]
+    set yc [expr {$bottom + $height / 2.0}]
+    rect m3 [expr {$unit1 + 0.06}] [expr {$yc - 0.2}] [expr {$unit1 + 0.54}] [expr {$yc + 0.2}]
+    rect via2 [expr {$unit1 + 0.18}] [expr {$yc - 0.14}] [expr {$unit1 + 0.46}] [expr {$yc + 0.14}]
+    rect m2 [expr {$unit1 + 0.06}] [expr {$yc - 0.15}] [expr {$tx + 0.16}] [expr {$yc + 0.15}]
+    square via1 $tx $yc 0.26
+    set trackx($middle,$net) $tx
+    lappend stubs($middle,$net) $yc
+    set y [expr {$bottom - $groupgap}]
+    incr k
+}
+set trimbottom $bottom
+if {$trimbottom - 0.14 < [sy 1]} { error "the trim column overruns the ring" }
+
+# bridge strip and its way out between the ring islands
+set drop0 [expr {$xm + 3.35}]
+set drop1 [expr {$xm + 3.85}]
+rect m4 $bridge0 [expr {$trimbottom - 1.0}] $bridge1 [expr {$cbbottom - 0.25}]
+rect m4 $bridge0 [expr {$trimbottom - 1.0}] $drop1 [expr {$trimbottom - 0.5}]
+set bridgex [expr {($drop0 + $drop1) / 2.0}]
+
+# vss shields, down to the ring's sheet
+foreach {x0 x1} [list [expr {$xm - 0.9}] [expr {$xm - 0.6}] [expr {$xm + 4.3}] [expr {$xm + 4.6}]] {
+    set xc [expr {($x0 + $x1) / 2.0}]
+    rect m4 $x0 [expr {$yb + 1.3}] $x1 [expr {$topbus0 - 0.5}]
+    square m4 $xc [expr {$yb + 1.64}] 0.46
+    square via3 $xc [expr {$yb + 1.64}] 0.32
+}
+
+# ===========================================================================
 # Buses
 # ===========================================================================
 # vss runs under the ring's sheet and takes it by via2. The others follow
-# at a 0.5 um pitch, in the order of the drivers below.
+# at a 0.5 um pitch, in the order of the drivers below, the first row's and
+# then the trim units' of the second row.
 
 set drivers {
     h8  ctl_h8  bottom_h8  1     4
@@ -385,9 +488,27 @@ set drivers {
     l8  ctl_l8  bottom_l8  1     4
 }
 
+# The rest-level driver and the bridge reset sit in the middle of the
+# second row, and the bridge comes down to the reset TG on metal4.
+set trimdrivers {
+    t4     ctl_t4  bottom_t4
+    t3     ctl_t3  bottom_t3
+    t2     ctl_t2  bottom_t2
+    tr     ctl_tr  rest
+    reset  trk     bridge
+    t1     ctl_t1  bottom_t1
+    t0     ctl_t0  bottom_t0
+    t5     ctl_t5  bottom_t5
+}
+
 set busy(vss) [expr {$yb - 0.44}]
 set k 1
 foreach {name ctl net wn wp} $drivers {
+    set busy($net) [expr {$yb - 0.44 - 0.5 * $k}]
+    incr k
+}
+foreach {name ctl net} $trimdrivers {
+    if {![string match bottom_* $net]} { continue }
     set busy($net) [expr {$yb - 0.44 - 0.5 * $k}]
     incr k
 }
@@ -419,10 +540,11 @@ for {set i 0} {$i < $columns} {incr i} {
 # has a metal2 track, and supply sources drop to a rail below the row.
 
 set columnlist {}
+set band 1
 
 proc column {net x ybottom} {
-    global columnlist
-    lappend columnlist [list $net $x $ybottom]
+    global columnlist band
+    lappend columnlist [list $net $x $ybottom $band]
 }
 
 set rails 1
@@ -548,24 +670,9 @@ proc place {elements start y0} {
     return $cursor
 }
 
-# driver channel, tracks from the row upwards
-set pitch 0.5
-set base [expr {$lowest - 0.8 - 5 * $pitch}]
-set row [expr {$base - 5.6}]
-foreach {kind k} {vss 0 vdd 1 vref 2 in 3 mid 4 out 5} {
-    set level($kind) [expr {$base + $k * $pitch}]
-}
-foreach net {vss vdd vref} { set tracky($net) $level($net) }
-
-set cursor [expr {$xl + 2.2}]
-foreach {name ctl net wn wp} $drivers {
-    set mid mid_$name
-    set tracky($ctl) $level(in)
-    set tracky($mid) $level(mid)
-    set tracky($net) $level(out)
-    set start $cursor
-    set mark [llength $columnlist]
-    set cursor [place [list \
+# segment of one driver
+proc driver {ctl mid net wn wp} {
+    list \
         {tap ptap 1} \
         [list dev nfet 0.42 0.15 $ctl $mid vss] \
         [list dev nfet $wn 0.15 $mid $net vss] \
@@ -573,8 +680,37 @@ foreach {name ctl net wn wp} $drivers {
         [list dev pfet 0.84 0.15 $ctl $mid vdd] \
         [list dev pfet_lvt $wp 0.35 $mid $net vref] \
         {tap ntap 1} \
-        {gap 0.1} {well_off} {gap 0.4} \
-    ] $cursor $row]
+        {gap 0.1} {well_off} {gap 0.4}
+}
+
+# A metal3 drop from (x, y0) to (x, y1), with via2 on the metal2 at both
+# ends.
+proc drop {x y0 y1} {
+    foreach y [list $y0 $y1] {
+        rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+    rect m3 [expr {$x - 0.17}] [expr {min($y0, $y1) - 0.17}] [expr {$x + 0.17}] [expr {max($y0, $y1) + 0.17}]
+}
+
+# driver channel, tracks from the row upwards
+set pitch 0.5
+set base [expr {$lowest - 0.8 - 5 * $pitch}]
+set row [expr {$base - 5.6}]
+foreach {kind k} {vss 0 vdd 1 vref 2 in 3 mid 4 out 5} {
+    set level(1,$kind) [expr {$base + $k * $pitch}]
+}
+foreach net {vss vdd vref} { set tracky(1,$net) $level(1,$net) }
+
+set cursor [expr {$xl + 2.2}]
+foreach {name ctl net wn wp} $drivers {
+    set mid mid_$name
+    set tracky(1,$ctl) $level(1,in)
+    set tracky(1,$mid) $level(1,mid)
+    set tracky(1,$net) $level(1,out)
+    set start $cursor
+    set mark [llength $columnlist]
+    set cursor [place [driver $ctl $mid $net $wn $wp] $cursor $row]
 
     # Riser to the bus, over a plate column. It is an output column carried
     # on upwards where one lies there, else it keeps clear of every column
@@ -602,53 +738,154 @@ foreach {name ctl net wn wp} $drivers {
         if {$clear} { set riser $x; break }
     }
     if {$riser eq ""} { error "driver $name finds no place for its riser" }
-    rect m1 [expr {$riser - 0.13}] [expr {$level(out) - 0.16}] [expr {$riser + 0.13}] [expr {$busy($net) + 0.16}]
-    square via1 $riser $level(out) 0.26
+    rect m1 [expr {$riser - 0.13}] [expr {$level(1,out) - 0.16}] [expr {$riser + 0.13}] [expr {$busy($net) + 0.16}]
+    square via1 $riser $level(1,out) 0.26
     square via1 $riser $busy($net) 0.26
-    lappend drops($net) $riser
+    lappend span(1,$net) $riser
     lappend taps($net) $riser
 }
 set driverright $cursor
 
+# ===========================================================================
+# Second row
+# ===========================================================================
+# The trim units' drivers, the rest-level driver and the bridge reset, a
+# minimum TG with its inverter, hang below the first row with a channel of
+# their own. Their outputs rise to the buses on metal3 drops, which pass
+# over the first row, and further drops tie the supply tracks to the first
+# row's.
+
+set band 2
+set base2 [expr {$row - 1.7 - 6 * $pitch}]
+set row2 [expr {$base2 - 2.0}]
+foreach {kind k} {vss 0 vdd 1 vref 2 in 3 mid 4 out 5 bridge 6} {
+    set level(2,$kind) [expr {$base2 + $k * $pitch}]
+}
+foreach net {vss vdd vref} { set tracky(2,$net) $level(2,$net) }
+
+set segments {}
+set total 0.0
+foreach {name ctl net} $trimdrivers {
+    if {$name eq "reset"} {
+        set tracky(2,trk) $level(2,in)
+        set tracky(2,trk_b) $level(2,mid)
+        set tracky(2,bridge) $level(2,bridge)
+        set elements [list \
+            {tap ptap 1} \
+            [list dev nfet 0.42 0.15 trk trk_b vss] \
+            [list dev nfet 0.42 0.15 trk bridge rest] \
+            {gap 0.5} {well_on} {gap 0.1} \
+            [list dev pfet 0.84 0.15 trk trk_b vdd] \
+            [list dev pfet 0.42 0.15 trk_b bridge rest] \
+            {tap ntap 1} \
+            {gap 0.1} {well_off} {gap 0.4}]
+    } else {
+        set tracky(2,$ctl) $level(2,in)
+        set tracky(2,mid_$name) $level(2,mid)
+        set tracky(2,$net) $level(2,out)
+        set elements [driver $ctl mid_$name $net 0.42 0.42]
+    }
+    lappend segments $name $net $elements
+    foreach element $elements { set total [expr {$total + [width $element]}] }
+}
+
+# centred under the bridge's way down
+set cursor [expr {$bridgex - $total / 2.0}]
+set trimleft $cursor
+set risers {}
+foreach {name net elements} $segments {
+    set mark [llength $columnlist]
+    set cursor [place $elements $cursor $row2]
+    set outputs {}
+    foreach entry [lrange $columnlist $mark end] {
+        lassign $entry cnet cx
+        if {$cnet eq $net} { lappend outputs $cx }
+    }
+    set x [expr {([tcl::mathfunc::min {*}$outputs] + [tcl::mathfunc::max {*}$outputs]) / 2.0}]
+    if {$name eq "reset"} {
+        set tgx $x
+    } elseif {[info exists busy($net)]} {
+        drop $x $level(2,out) $busy($net)
+        lappend span(2,$net) $x
+        lappend taps($net) $x
+        lappend risers $x
+    }
+}
+set trimright $cursor
+
+# bridge down to the reset TG, metal4 to metal2 between its drains
+set ybridge $level(2,bridge)
+rect m4 $drop0 [expr {$ybridge + 0.3}] $drop1 [expr {$trimbottom - 0.5}]
+rect m4 [expr {min($drop0, $tgx - 0.25)}] [expr {$ybridge - 0.25}] [expr {max($drop1, $tgx + 0.25)}] [expr {$ybridge + 0.3}]
+rect m2 [expr {$tgx - 0.2}] [expr {$ybridge - 0.15}] [expr {$tgx + 0.2}] [expr {$ybridge + 0.15}]
+rect via2 [expr {$tgx - 0.14}] [expr {$ybridge - 0.14}] [expr {$tgx + 0.14}] [expr {$ybridge + 0.14}]
+rect m3 [expr {$tgx - 0.25}] [expr {$ybridge - 0.25}] [expr {$tgx + 0.25}] [expr {$ybridge + 0.25}]
+square via3 $tgx $ybridge 0.32
+lappend span(2,bridge) $tgx
+
+# Supply ties to the first row's tracks, each at the first place from the
+# row's left end that is clear of its net's columns and of other drops.
+set ties {}
+foreach net {vss vdd vref} {
+    set near {}
+    foreach entry $columnlist {
+        lassign $entry cnet cx
+        if {$cnet eq $net} { lappend near $cx }
+    }
+    set tie {}
+    for {set n 0} {$n < 400} {incr n} {
+        set x [expr {$trimleft + 0.3 + 0.05 * $n}]
+        set clear 1
+        foreach u [concat $near $risers $ties] {
+            if {abs($x - $u) < 0.7} { set clear 0 }
+        }
+        if {$clear} { set tie $x; break }
+    }
+    if {$tie eq ""} { error "no place for the $net tie of the second row" }
+    drop $tie $level(2,$net) $level(1,$net)
+    lappend span(1,$net) $tie
+    lappend span(2,$net) $tie
+    lappend ties $tie
+}
+
 # columns, vias and tracks
 foreach entry $columnlist {
-    lassign $entry net x ybottom
-    set y $tracky($net)
+    lassign $entry net x ybottom b
+    set y $tracky($b,$net)
     rect m1 [expr {$x - 0.13}] $ybottom [expr {$x + 0.13}] [expr {$y + 0.22}]
     square via1 $x $y 0.26
-    lappend span($net) $x
-}
-foreach net [array names drops] {
-    foreach x $drops($net) { lappend span($net) $x }
+    lappend span($b,$net) $x
 }
 
 # vss track to the vss bus at the left end
 set vssx [expr {$xl + 1.0}]
-rect m1 [expr {$vssx - 0.13}] [expr {$level(vss) - 0.16}] [expr {$vssx + 0.13}] [expr {$busy(vss) + 0.16}]
-square via1 $vssx $level(vss) 0.26
+rect m1 [expr {$vssx - 0.13}] [expr {$level(1,vss) - 0.16}] [expr {$vssx + 0.13}] [expr {$busy(vss) + 0.16}]
+square via1 $vssx $level(1,vss) 0.26
 square via1 $vssx $busy(vss) 0.26
-lappend span(vss) $vssx
+lappend span(1,vss) $vssx
 lappend taps(vss) $vssx
 
-foreach net [lsort [array names span]] {
-    set xs [lsort -real $span($net)]
+foreach key [lsort [array names span]] {
+    set xs [lsort -real $span($key)]
     set x0 [expr {[lindex $xs 0] - 0.25}]
     set x1 [expr {[lindex $xs end] + 0.25}]
-    set y $tracky($net)
+    set y $tracky($key)
     rect m2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
-    set extent($net) [list $x0 $x1]
+    set extent($key) [list $x0 $x1]
 }
 
 # nets sharing a track must not meet
-foreach kind {in mid out} {
-    set pieces {}
-    foreach net [array names extent] {
-        if {$tracky($net) == $level($kind)} { lappend pieces $extent($net) }
-    }
-    set pieces [lsort -real -index 0 $pieces]
-    for {set n 1} {$n < [llength $pieces]} {incr n} {
-        if {[lindex $pieces $n 0] < [lindex $pieces [expr {$n - 1}] 1] + 0.14} {
-            error "two nets meet on the $kind track"
+foreach b {1 2} {
+    foreach kind {in mid out} {
+        set pieces {}
+        foreach key [array names extent $b,*] {
+            if {$tracky($key) == $level($b,$kind)} { lappend pieces $extent($key) }
+        }
+        set pieces [lsort -real -index 0 $pieces]
+        for {set n 1} {$n < [llength $pieces]} {incr n} {
+            if {[lindex $pieces $n 0] < [lindex $pieces [expr {$n - 1}] 1] + 0.14} {
+                error "two nets meet on the $kind track of row $b"
+            }
         }
     }
 }
@@ -682,17 +919,25 @@ proc label_at {net layer x y port} {
 label_at top metal4 [expr {($exit0 + $exit1) / 2.0}] [expr {$yt + $outer - 0.3}] 1
 foreach ctl {ctl_h8 ctl_h7 ctl_h6 ctl_h5 ctl_h4 ctl_h3 ctl_h2 ctl_h1
              ctl_l8 ctl_l7 ctl_l6 ctl_l5 ctl_l4 ctl_l3 ctl_l2 ctl_l1 ctl_0} {
-    lassign $extent($ctl) x0 x1
-    label_at $ctl metal2 [expr {$x0 + 0.06}] $tracky($ctl) 1
+    lassign $extent(1,$ctl) x0 x1
+    label_at $ctl metal2 [expr {$x0 + 0.06}] $tracky(1,$ctl) 1
+}
+foreach ctl {ctl_t5 ctl_t4 ctl_t3 ctl_t2 ctl_t1 ctl_t0 ctl_tr trk} {
+    lassign $extent(2,$ctl) x0 x1
+    label_at $ctl metal2 [expr {$x0 + 0.06}] $tracky(2,$ctl) 1
 }
 foreach net {vref vdd vss} {
-    lassign $extent($net) x0 x1
-    label_at $net metal2 [expr {$x0 + 0.06}] $tracky($net) 1
+    lassign $extent(1,$net) x0 x1
+    label_at $net metal2 [expr {$x0 + 0.06}] $tracky(1,$net) 1
 }
-foreach {name ctl net wn wp} $drivers {
+foreach net [array names busextent] {
+    if {$net eq "vss"} { continue }
     lassign $busextent($net) x0 x1
     label_at $net metal2 [expr {$x0 + 0.06}] $busy($net) 0
 }
+lassign $extent(2,rest) x0 x1
+label_at rest metal2 [expr {$x0 + 0.06}] $level(2,out) 0
+label_at bridge metal4 [expr {($bridge0 + $bridge1) / 2.0}] [expr {$trimbottom + 1.0}] 0
 
 # ===========================================================================
 # Output
@@ -701,6 +946,7 @@ foreach {name ctl net wn wp} $drivers {
 select top cell
 puts "columns $columns rows $rows pitch $pitchx x $pitchy"
 puts "driver row from [format %.2f [expr {$xl + 2.2}]] to [format %.2f $driverright]"
+puts "trim row from [format %.2f $trimleft] to [format %.2f $trimright]"
 file mkdir build/layout
 gds write build/layout/cdac_half.gds
 quit -noprompt

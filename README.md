@@ -55,14 +55,25 @@ it. The layout measures 2628 um2 and is shown in
 doc/comparator_core_layout.png.
 
 The CDAC half places its 512 units on 22 by 24 sites inside a ring of dummy
-units with both plates on vss. Each half of G8 to G3 is mirrored about both
+units with both plates on vss, eleven columns either side of a middle column
+that holds the offset trim. Each half of G8 to G3 is mirrored about both
 axes of the array, so its centroid is the centre, where G2, G1, G0 and the
-fixed unit sit in a block of six by four sites. The 16 dummy sites of that
-block are the room of the trim units. The top plate is joined by a metal4
-strip over each column and a bus along the top edge. The bottom-plate lines
-run on metal1 in a channel beside each column, never under the top plate's
+fixed unit sit among 16 dummies in a block of six by four sites, split by
+the middle column. The top plate is joined by a metal4 strip over each
+array column and a bus along the top edge. The bottom-plate lines run on
+metal1 in a channel beside each column, never under the top plate's
 routing, down to one metal2 bus a net and the row of 17 drivers along the
-lower edge. The layout measures 19424 um2 and is shown in
+lower edge.
+
+The bridge capacitor sits at the top of the middle column, with its MIM
+contact on the top-plate bus, and the trim units stack below it, from t4 to
+t5, each group on one metal3 plate whose line runs in the column's own
+channel. The bridge is one metal4 strip over the trim MIMs, with a vss strip
+on either side that keeps it clear of the top-plate strips of the
+neighbouring columns, and it leaves through the bottom of the ring on
+metal4 for the reset TG. The seven trim drivers and the reset TG with its
+inverter form a second row below the first. The layout measures 21193 um2
+(signoff run of signoff/cdac_half.toml, 2026-12-26) and is shown in
 doc/cdac_half_layout.png.
 
 The switch places the select TGs and the sampling pairs in one row with the
@@ -148,12 +159,13 @@ in the same CI run: zero errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match in netgen, and the block's own row on its
 extraction at all three corners. Its neighbours are schematics in those
 runs. The table gives the row's worst figure and the block's area and
-extracted wiring.
+extracted wiring. The cdac_half row comes from the signoff run of
+signoff/cdac_half.toml of 2026-12-26, with the trim drawn.
 
 | Block | Own row | Limit | Worst figure | Area, um2 | Wiring, fF |
 |---|---|---|---|---|---|
 | comparator_core | 1 mV decided correctly, both signs | 1 | 1 | 2628 | 397 |
-| cdac_half | top-plate parasitic over C_T | at most 0.025 | 0.0165 (ff_hot) | 19424 | 2168 |
+| cdac_half | top-plate parasitic over C_T | at most 0.025 | 0.0203 (ff_hot) | 21193 | 2374 |
 | sample_switch | sampling path resistance | at most 300 ohm | 290.2 (ss_cold) | 4197 | 648 |
 | bias | VTC relative sensitivity | at least 10 1/V | 14.6 (ff_hot) | 4078 | 119 |
 | comparator_gate | series gates closed after join | at most 60 ns | 29.8 (ss_cold) | 361 | 37 |
