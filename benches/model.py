@@ -637,14 +637,15 @@ def top_plate(settings, folder, ports, units):
 
 def trim_shares(shares):
     """Checks the trim units' shares of VREF on the top plate, units 5 to 0:
-    unit 5 about half of unit 0, each of units 4 to 0 twice the next."""
+    each of units 4 to 0 twice the next, and unit 5 near half of unit 0,
+    which its larger share of plate edge and wiring takes up to 0.75."""
     if min(shares) <= 0:
         raise ModelError("top_plate: a trim unit does not move the top plate up")
     quarter, binary = shares[0], shares[1:]
     for upper, lower in zip(binary, binary[1:]):
         if not 1.9 < upper / lower < 2.1:
             raise ModelError(f"top_plate: trim units weigh {upper / lower:.3f} to one, not two")
-    if not 0.4 < quarter / binary[-1] < 0.6:
+    if not 0.4 < quarter / binary[-1] < 0.75:
         raise ModelError(f"top_plate: trim unit 5 weighs {quarter / binary[-1]:.3f} of unit 0")
     return shares
 

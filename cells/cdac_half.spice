@@ -152,18 +152,20 @@ xd0   ctl_0   bottom_0   vref  vdd  vss  cdac_driver  wn=0.42  wp=0.42
 * The trim units hang on the bridge node, which reaches the top plate
 * through cb. A unit of c moves the top plate by
 *   vref * c * cb / (cb + c_bridge) / (C_T + Cp),  c_bridge = 300 fF + wiring,
-* about 0.09 of its own size, so t0 moves it by 0.1 mV and the two sides,
-* moving in opposite directions, make a step of 0.2 mV. The drawn bridge
-* adds its wiring and shields to c_bridge, so cb is 4 x 3.7 um to keep the
-* step of the extracted CDAC within 0.19 to 0.22 mV. The top plate sees cb
-* in series with the bridge node, about 29 fF, 0.28% of C_T.
+* about 0.08 of its own size, so t0 moves it by 0.09 mV and the two sides,
+* moving in opposite directions, make a step of 0.18 mV. The step sits low
+* in its 0.17 to 0.25 mV window because the tester's bisection can land a
+* noisy die one code off, by up to half a noise sigma past the step. cb is
+* 4 x 3.3 um for the drawn bridge, whose wiring and shields add to
+* c_bridge. The top plate sees cb in series with the bridge node, about
+* 26 fF, 0.25% of C_T.
 *
 * The bridge node is joined to the rest level of this side while the switch
 * tracks, so the sampled charge does not depend on the trim. Every unit
 * then moves away from the rest level (the controller sets the direction)
 * and the node follows by 0.9 of the move, from 0 up to 1.08 V or from
 * vref down to 0.12 V, never past a junction.
-xcb   top     bridge     sky130_fd_pr__cap_mim_m3_1  w=4  l=3.7
+xcb   top     bridge     sky130_fd_pr__cap_mim_m3_1  w=4  l=3.3
 xt4   bridge  bottom_t4  trim_unit16
 xt3   bridge  bottom_t3  trim_unit8
 xt2   bridge  bottom_t2  trim_unit4

@@ -799,6 +799,19 @@ shields' via3 sat on 0.3 um metal4 (met4.3), and the pad added for it put
 the right shield 0.27 um from the bridge (met4.2). The stack's pad is now
 0.5 um square, and the right shield lies 0.1 um further out.
 
+4.19 Trim step against the tester's noise
+-----------------------------------------
+
+The tester bisects TRIM with bursts of 64 decisions, and a die whose offset
+lies within about half a noise sigma of a code's move can take a wrong
+majority there and end one code off. Over 1000 model dies with the step of
+0.203 mV the largest residual was 0.277 mV at tt, against 0.25 mV (model
+bench at tt, schematic CDAC, signoff sim of 2026-12-26). The bridge
+capacitor is now 4 x 3.3 um, which puts the extracted step at 0.181 mV and
+the range at 5.70 mV at tt (block run of Section 4.16, extracted CDAC,
+signoff sim of 2026-12-26). The step at codes -1 to 0 is 0.212 mV there,
+because the quarter unit t5 carries more plate edge and wiring for its size.
+
 5. Controller flow
 ==================
 

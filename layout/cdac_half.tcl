@@ -403,11 +403,11 @@ set unit1 [expr {$unit0 + 2.0}]
 set bridge0 [expr {$unit0 + 0.25}]
 set bridge1 [expr {$unit0 + 1.75}]
 
-# Bridge capacitor, 4 x 3.7 um, 1.34 um below the ring's sheet (capm.11).
+# Bridge capacitor, 4 x 3.3 um, 1.34 um below the ring's sheet (capm.11).
 # Its contact is a band under the bus, because the extraction counts the
 # metal4 over a MIM as top plate to bridge.
 set cbtop [expr {[sy [expr {$rows - 1}]] - 1.36}]
-set cbbottom [expr {$cbtop - 3.7}]
+set cbbottom [expr {$cbtop - 3.3}]
 set cbleft [expr {$xm - 0.4}]
 set cbright [expr {$cbleft + 4.0}]
 set tongue [expr {$cbbottom - 0.75}]
