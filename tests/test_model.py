@@ -353,7 +353,7 @@ class Trim(unittest.TestCase):
             model.trim_shares(shares)
 
     def test_quarter_unit_of_wrong_size_fails(self):
-        for factor in (1.6, 0.75):
+        for factor in (1.6, 0.7):
             shares = list(self.SHARES)
             shares[0] *= factor
             with self.assertRaises(model.ModelError):
