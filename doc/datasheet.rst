@@ -896,9 +896,9 @@ drawn.
    * - Input select and sampling switch
      - 4196.7
      - 647.6
-   * - CDAC half with bottom-plate drivers
+   * - CDAC half with bottom-plate drivers and trim
      - 21193.2
-     - 2373.6
+     - 2373.9
 
 5. Input range and gain error
 =============================

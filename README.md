@@ -165,7 +165,7 @@ signoff/cdac_half.toml of 2026-12-26, with the trim drawn.
 | Block | Own row | Limit | Worst figure | Area, um2 | Wiring, fF |
 |---|---|---|---|---|---|
 | comparator_core | 1 mV decided correctly, both signs | 1 | 1 | 2628 | 397 |
-| cdac_half | top-plate parasitic over C_T | at most 0.025 | 0.0203 (ff_hot) | 21193 | 2374 |
+| cdac_half | top-plate parasitic over C_T | at most 0.025 | 0.0200 (ff_hot) | 21193 | 2374 |
 | sample_switch | sampling path resistance | at most 300 ohm | 290.2 (ss_cold) | 4197 | 648 |
 | bias | VTC relative sensitivity | at least 10 1/V | 14.6 (ff_hot) | 4078 | 119 |
 | comparator_gate | series gates closed after join | at most 60 ns | 29.8 (ss_cold) | 361 | 37 |
