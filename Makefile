@@ -9,10 +9,10 @@ CORNERS      = tt ss_cold ff_hot
 SEED        ?= 7
 PLOTS       ?= vtc dc offset model
 PLOT_PYTHON ?= python3
-DRAWN        = comparator_core cdac_half sample_switch bias comparator_gate
+DRAWN        = comparator_core cdac_half sample_switch bias comparator_gate trim_timer
 MAGIC        = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout core cdac switch bias gate plot plots typ corners offset testmode model sine crossings idle logic flow check clean
+.PHONY: all layout core cdac switch bias gate timer plot plots typ corners offset testmode model sine crossings idle logic flow check clean
 
 all: build/sar_ctrl.vvp layout
 
@@ -53,6 +53,10 @@ bias: layout
 # DRC, LVS, extraction and the closing row of the drawn comparator gate
 gate: layout
 	signoff run signoff/comparator_gate.toml
+
+# DRC, LVS, extraction and the delay rows of the drawn trim timer
+timer: layout
+	signoff run signoff/trim_timer.toml
 
 plot: layout
 	for cell in $(DRAWN); do \

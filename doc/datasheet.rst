@@ -69,6 +69,9 @@ form in which the benches of this datasheet simulate it.
    * - CDAC half with bottom-plate drivers
      - cells/cdac_half.spice
      - Extracted layout (capacitance only), drawn by layout/cdac_half.tcl
+   * - Trim timer (delay of the trim move after the hold edge)
+     - cells/trim_timer.spice
+     - Extracted layout (capacitance only), drawn by layout/trim_timer.tcl
    * - Top level and logic buffers
      - cells/thole_sar.spice
      - Schematic with kit standard-cell transistors
@@ -870,12 +873,27 @@ rows, each with the neighbours that the block's bench places around it.
      - 15.1
      - ns
      - block
+   * - Hold edge of SAMPLE to GO rising, trim timer with the bias as
+       schematic and the select inputs of twelve kit muxes as load
+     - timer
+     - 20 to 120
+     - 52.4
+     - 81.1
+     - 37.7
+     - ns
+     - block
+
+The timer's row comes from the signoff run of signoff/trim_timer.toml of
+2026-12-26, which ended SIGNOFF PASS. In the same run GO fell 1.29, 1.89
+and 0.86 ns after SAMPLE rose at tt, ss_cold and ff_hot, and each delay
+was the same in all three frames of the bench within 0.01 ns.
 
 The layout area of each block and the capacitance of its extracted wiring are
 given below, from the LVS and extraction steps of the same configurations.
 The CDAC half's figures come from the signoff run of signoff/cdac_half.toml
 of 2026-12-26, with the trim units, the bridge capacitor and their drivers
-drawn.
+drawn, and the trim timer's from the signoff run of
+signoff/trim_timer.toml of 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -899,6 +917,9 @@ drawn.
    * - CDAC half with bottom-plate drivers and trim
      - 21193.2
      - 2373.9
+   * - Trim timer
+     - 46.7
+     - 12.7
 
 5. Input range and gain error
 =============================

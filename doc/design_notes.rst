@@ -812,6 +812,16 @@ the range at 5.70 mV at tt (block run of Section 4.16, extracted CDAC,
 signoff sim of 2026-12-26). The step at codes -1 to 0 is 0.212 mV there,
 because the quarter unit t5 carries more plate edge and wiring for its size.
 
+4.20 Via stack beside the timer's MIM
+-------------------------------------
+
+The ramp node of trim_timer reaches the MIM's top plate through a via stack
+on its metal1 link. In the first drawing the stack's metal3 pad lay 0.35 um
+from the MIM's bottom plate and 0.55 um from its capm, and Magic's full
+rules asked for 0.4 um from metal3 wider than 3 um (met3.3d) and 1.34 um
+from capm (capm.11). The MIM now lies 0.85 um further right, 1.4 um from
+the pad. The current source row is 8.6 um long, so the cell did not grow.
+
 5. Controller flow
 ==================
 

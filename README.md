@@ -18,9 +18,10 @@ keeps its boost capacitor charged, and tracks from the falling edge of clock 0
 to that of clock 2 of every frame. The CDAC keeps its common mode at 0.6 V
 through the conversion. The conversion controller is SystemVerilog, run in
 ngspice through d_cosim, and drives the analog blocks through kit standard-cell
-buffers. Every analog block (comparator core, CDAC half, input switch, bias
-and the gate between the top plates and the comparator) is drawn by a short
-Magic script, and every bench simulates their extracted netlists.
+buffers. Every analog block (comparator core, CDAC half, input switch, bias,
+the gate between the top plates and the comparator, and the trim timer) is
+drawn by a short Magic script, and every bench simulates their extracted
+netlists.
 
 ## 1. Block diagram
 
@@ -43,6 +44,7 @@ The blocks are one SPICE subcircuit a file.
 | Comparator core (VTC pair, TDC latch, hold latch) | cells/comparator_core.spice, layout/comparator_core.tcl |
 | Comparator input gate (series and shunt TGs, control chain) | cells/comparator_gate.spice, layout/comparator_gate.tcl |
 | Starve bias | cells/bias.spice, layout/bias.tcl |
+| Trim timer (delay of the trim move after the hold edge) | cells/trim_timer.spice, layout/trim_timer.tcl |
 | Top level | cells/thole_sar.spice |
 | Controller | rtl/sar_ctrl.sv, rtl/sar_ctrl_cosim.sv |
 
@@ -102,6 +104,20 @@ of wiring and see the same capacitance to every net, and so do inp and inn.
 The layout measures 361 um2 and is shown in doc/comparator_gate_layout.png
 (signoff run of signoff/comparator_gate.toml, 2026-12-25).
 
+The trim timer is drawn like a standard cell, nfets below and pfets in an
+n-well above, with its 0.5/8 current source in a row of its own underneath.
+Each pfet lies over the nfet that shares its gate, on one poly line across the
+gap between the rows, and their drains meet on one metal1 link in that gap.
+Short local-interconnect lines at three heights in the gap join each link to
+the gates it drives, so no net leaves the devices it serves. The 3.5 x 3.5 um
+ramp MIM comes from the kit's generator and lies over the rows with its bottom
+plate on vss, and substrate and well taps end the rows. The ramp node carries
+3.8 fF of wiring, so the extracted timer raises GO 52.4 ns after the hold edge
+at tt, against 44.8 to 45.0 ns for its schematic (timer bench, tt, extracted
+and schematic timer, signoff sim of 2026-12-26). The layout measures 46.7 um2
+and is shown in doc/trim_timer_layout.png (signoff run of
+signoff/trim_timer.toml, 2026-12-26).
+
 ## 2. Results
 
 The table below gives every figure from the CI run (`.ci/run` on a clean
@@ -160,7 +176,9 @@ full rules, an LVS match in netgen, and the block's own row on its
 extraction at all three corners. Its neighbours are schematics in those
 runs. The table gives the row's worst figure and the block's area and
 extracted wiring. The cdac_half row comes from the signoff run of
-signoff/cdac_half.toml of 2026-12-26, with the trim drawn.
+signoff/cdac_half.toml of 2026-12-26, with the trim drawn, and the
+trim_timer row from the signoff run of signoff/trim_timer.toml of
+2026-12-26.
 
 | Block | Own row | Limit | Worst figure | Area, um2 | Wiring, fF |
 |---|---|---|---|---|---|
@@ -169,6 +187,7 @@ signoff/cdac_half.toml of 2026-12-26, with the trim drawn.
 | sample_switch | sampling path resistance | at most 300 ohm | 290.2 (ss_cold) | 4197 | 648 |
 | bias | VTC relative sensitivity | at least 10 1/V | 14.6 (ff_hot) | 4078 | 119 |
 | comparator_gate | series gates closed after join | at most 60 ns | 29.8 (ss_cold) | 361 | 37 |
+| trim_timer | GO rising after the hold edge | 20 to 120 ns | 37.7 (ff_hot), 81.1 (ss_cold) | 47 | 13 |
 
 ## 3. Pins
 
@@ -215,7 +234,7 @@ The make targets are listed below.
 
 | Target | What it prints | CPU minutes |
 |---|---|---|
-| all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch, bias and gate into build/layout | under 0.5 |
+| all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch, bias, gate and trim timer into build/layout | under 0.5 |
 | typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
 | corners | the same at tt, ss_cold and ff_hot | 17 |
 | offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 6.5 |
@@ -224,6 +243,7 @@ The make targets are listed below.
 | switch | the same for the switch with its resistance row (signoff/sample_switch.toml) | under 1 |
 | bias | the same for the bias with its VTC sensitivity row, the core on its schematic (signoff/bias.toml) | under 0.5 |
 | gate | the same for the comparator gate with its closing row, the top plates and core on their schematics (signoff/comparator_gate.toml) | under 1 |
+| timer | the same for the trim timer with its two delay rows, the bias on its schematic (signoff/trim_timer.toml) | under 1 |
 | testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 15 |
 | model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb and dnl_lsb, with the block figures behind them | 8.2 |
 | sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 12.5 |
