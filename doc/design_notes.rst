@@ -499,6 +499,38 @@ with an error: signoff reads each entry as a file, and three different
 files must exist. Each attempt is now a short record of its own in
 doc/attempts/, with the change, the run and the figure.
 
+3.24 Trim levels altered through a variable name
+-----------------------------------------------
+
+The first trim deck wrote each TRIM bit's waveform with
+``alter @vtrim$bit[pwl] = [ ... ]``. ngspice reads ``$bit[pwl]`` as an index
+into the variable bit, so the alter changed nothing, and every frame ran at
+code 0 (a move of 109.3 uV in all 13 frames, trim, tt, schematic CDAC,
+signoff sim of 2026-12-26). The deck now alters the sources by name
+(``alter vtrim$bit pwl = [ ... ]``), and its frame lines print the code and
+the move of each frame.
+
+3.25 Drift decisions read too early at -40 C
+--------------------------------------------
+
+The first drift deck read each decision 80 ns after the comparator clock
+edge. A decision near the threshold at -40 C and 1.62 V took 77.7 ns to
+VALID, and at least one of them had no VALID at the read, so the run gave no
+figures (drift, tt, schematic CDAC, signoff sim of 2026-12-26). The deck now
+reads 120 ns after the edge and names the frame of any decision without
+VALID.
+
+3.26 Mismatch draw of a deck run outside signoff
+------------------------------------------------
+
+A drift run of mismatch sample 1, repeated by running its run.sp in ngspice
+by hand, trimmed to code 5 where the signoff run had trimmed to -7, because
+ngspice then did not read the .spiceinit that signoff gives it, and drew
+another mismatch. With HOME set to the run's spice folder the repeat read
+code -7 and the same offsets (drift, tt, sample 1, signoff sim of
+2026-12-26). A deck is therefore run by hand only with signoff's
+.spiceinit.
+
 4. Layout
 =========
 
