@@ -124,6 +124,9 @@ The pins of the converter are listed below.
    * - TCOUNT[6:0]
      - in
      - Test decisions a burst, 4 to 64, must be driven
+   * - TRIM[5:0]
+     - in
+     - Offset trim code, two's complement, -32 to 31, must be driven
    * - D[9:0]
      - out
      - Result, offset binary, with the 511-to-512 transition at zero input
@@ -160,11 +163,12 @@ gives the clocks of a conversion frame.
    * - Clock
      - Conversion frame
    * - 0
-     - SOC, TEST and TCOUNT were taken at the rising edge that starts it. The
-       switch starts tracking at its falling edge.
+     - SOC, TEST, TCOUNT and TRIM were taken at the rising edge that starts
+       it. The switch starts tracking at its falling edge.
    * - 1, 2
      - Tracking. The switch holds from the falling edge of clock 2, which
-       gives 2 clocks (714 ns) of tracking.
+       gives 2 clocks (714 ns) of tracking. The trim units move about 50 ns
+       after the hold edge (Section 9.3).
    * - 3
      - Decision 1 (MSB), on the sampled charge alone. The falling edge
        captures it and makes the G8 step.
@@ -198,7 +202,7 @@ CLK. The table gives the edges.
      - Read at every rising edge in idle, at the edge that ends clock 13 of a
        conversion, and at the edge that ends the last test frame of a burst.
        An SOC during a frame is ignored.
-   * - TEST, TCOUNT
+   * - TEST, TCOUNT, TRIM
      - Read with SOC only. TCOUNT is checked only when TEST is high.
    * - D, UNRES (conversion)
      - Change at the edge that starts clock 13 and hold until the same edge
@@ -225,9 +229,9 @@ falling edge.
 ---------
 
 RST_N low resets the controller asynchronously. In reset the switch holds,
-both select TGs are open, the CDAC is at midscale and every output is low.
-The switch also holds in idle, which keeps its boost capacitor charged for the
-first frame.
+both select TGs are open, the CDAC is at midscale, the trim code is 0 and
+every output is low. The switch also holds in idle, which keeps its boost
+capacitor charged for the first frame.
 
 RST_N is released through a two-flop synchroniser on the rising edge of
 CLK, so the controller leaves reset on the second rising edge after RST_N
@@ -1176,6 +1180,44 @@ From 16 decisions a step the noise scatter is below the step quantization.
 The testmode bench runs bursts of 4 decisions with a majority rule in a
 noiseless transient, so its agreement of 0 or 0.25 mV (Section 4.5) shows the
 quantization only.
+
+9.3 Offset trim
+---------------
+
+TRIM[5:0] nulls the comparator offset on each die by a capacitor ratio on
+the top plates, so a die trimmed at test stays trimmed over temperature and
+supply. Each CDAC half carries trim units of 2 x 2 um MIMs (t4 to t0 of 16,
+8, 4, 2 and 1 units, and t5 of half a unit) on a bridge node, which reaches
+the top plate through a 4 x 3.3 um MIM. While the switch tracks, the bridge
+is held at the rest level of its side, so the sample does not see the trim.
+About 50 ns after the hold edge the trim timer raises GO, and each unit that
+the code uses moves between ground and VREF, on the two sides in opposite
+directions. The units settle well before the first decision.
+
+A code k acts as k + 1/2 steps, from -31.5 steps at -32 to +31.5 steps at
+31, and every change of one code is one step. A positive code moves the
+decisions as a positive input would, so the trimmed 50% point of a die
+lies at its untrimmed offset less (k + 1/2) steps. Code 0, the reset
+value, therefore leaves half a step of correction. The step is about
+0.18 mV, which takes the range past +-5 mV, about four offset sigmas.
+
+The tester finds the code by bisection of TRIM with the test pins at zero
+difference, without using a step value:
+
+1. Drive TEST high, TCOUNT to 64 and both test pins to 0.6 V.
+2. Start from u = 0. For each bit b from 5 down to 0, drive TRIM to
+   u + 2^b - 32, raise SOC for one rising edge in idle (TRIM is taken with
+   SOC) and count the ones of the burst. If fewer than 32 of the 64
+   decisions are ones, add 2^b to u.
+3. The trimmed code is u - 31, the lowest code whose burst reads mostly
+   ones, or 31 if u is 63. The host drives TRIM with it from then on.
+
+The 50% point of a trimmed die lies between zero and one step below zero. A die whose offset falls close to a code's correction can take the
+wrong majority at that probe and end one code off, which adds up to about
+half a noise sigma. Six bursts of 64 test frames take 6 x 91.4 us, about
+0.55 ms a die with a clock of idle between bursts, and a reading of the
+trimmed offset by Section 9.1 can follow. The trimmed figures are given in
+Section 4.8.
 
 10. Plots
 =========
