@@ -211,12 +211,12 @@ CLK. The table gives the edges.
      - Set at an SOC taken with TEST high and TCOUNT outside 4 to 64, which
        starts no burst. It is cleared at the next SOC that is taken.
 
-The controller's flow constrains SOC, TEST, TCOUNT and RST_N to arrive at
-most 71.4 ns (20% of the period) after a rising edge of CLK, and every output
-to be taken at most 71.4 ns before the next rising edge, with a 5% derate at
-its slow and fast corners (Section 4.6). The comparator outputs reach the
-controller from the hold latch within the high phase and are captured at the
-falling edge.
+The controller's flow constrains SOC, TEST, TCOUNT, TRIM and RST_N to
+arrive at most 71.4 ns (20% of the period) after a rising edge of CLK, and
+every output to be taken at most 71.4 ns before the next rising edge, with a
+5% derate at its slow and fast corners (Section 4.6). The comparator outputs
+reach the controller from the hold latch within the high phase and are
+captured at the falling edge.
 
 2.4 Reset
 ---------

@@ -259,6 +259,15 @@ converter benches count frames from the first rising edge, so their fixture
 now releases RST_N at a sixteenth of a period and gives two short clock
 pulses before cycle 0.
 
+2.7 Code before the first TRIM case
+-----------------------------------
+
+The controller bench's first TRIM cases checked the trim outputs before
+each code's SOC against the code before it in their list, taken cyclically,
+so the first case expected code 31 while the controller still held code 0
+from the reset, and a correct controller failed (make logic of 2026-12-26).
+The check now expects code 0 before the first SOC.
+
 3. Benches
 ==========
 

@@ -20,7 +20,7 @@ set_load 0.010 [all_outputs]
 # Every budget counts from the CLK pin, because the comparator takes its
 # clock from that pin, ahead of this block's clock tree.
 set port_budget     [expr {0.2 * $clock_period}]
-set host_inputs     [get_ports {rst_n soc test tcount[*]}]
+set host_inputs     [get_ports {rst_n soc test tcount[*] trim[*]}]
 set comparator_pins [get_ports {cmp_outp cmp_outn cmp_valid}]
 
 set_input_delay  -max $port_budget -clock clk $host_inputs

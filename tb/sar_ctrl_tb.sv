@@ -86,16 +86,22 @@ module sar_ctrl_tb;
         .trn_rest  (trn_rest)
     );
 
-    wire [53:0] outputs = {d, eoc, unres, tm_bit, tm_strobe, tm_done, err,
-                           sample, sel_in, sel_test, cmp_en,
-                           ctlp_h, ctlp_l, ctlp_0, ctln_h, ctln_l, ctln_0};
+    wire [13:0] trim_outputs = {trp_mv, trp_rest, trn_mv, trn_rest};
 
-    localparam logic [53:0] RESET_VALUE = {10'd0, 6'd0, 4'b0000,
+    wire [67:0] outputs = {d, eoc, unres, tm_bit, tm_strobe, tm_done, err,
+                           sample, sel_in, sel_test, cmp_en,
+                           ctlp_h, ctlp_l, ctlp_0, ctln_h, ctln_l, ctln_0,
+                           trim_outputs};
+
+    // Trim outputs of code 0
+    localparam logic [67:0] RESET_VALUE = {10'd0, 6'd0, 4'b0000,
                                            8'hff, 8'h00, 1'b1,
-                                           8'hff, 8'h00, 1'b1};
-    localparam logic [53:0] IDLE_VALUE  = {10'd0, 6'd0, 4'b0100,
                                            8'hff, 8'h00, 1'b1,
-                                           8'hff, 8'h00, 1'b1};
+                                           6'b100000, 1'b0, 6'b011111, 1'b1};
+    localparam logic [67:0] IDLE_VALUE  = {10'd0, 6'd0, 4'b0100,
+                                           8'hff, 8'h00, 1'b1,
+                                           8'hff, 8'h00, 1'b1,
+                                           6'b100000, 1'b0, 6'b011111, 1'b1};
 
     wire midscale = (ctlp_h == 8'hff) && (ctlp_l == 8'h00) && ctlp_0
                  && (ctln_h == 8'hff) && (ctln_l == 8'h00) && ctln_0;
@@ -178,7 +184,7 @@ module sar_ctrl_tb;
     int         done_count;
     int         compare_count;
     int         excursion;
-    logic [53:0] unknown_mask;
+    logic [67:0] unknown_mask;
     bit         watching;
 
     task automatic check(input bit condition, input string message);
@@ -189,7 +195,7 @@ module sar_ctrl_tb;
     endtask
 
     task automatic scan_unknown();
-        for (int i = 0; i < 54; i++)
+        for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown_mask[i] = 1'b1;
     endtask
@@ -247,6 +253,19 @@ module sar_ctrl_tb;
 
     always @(sel_in or sel_test)
         if (watching && rst_n) check(!cmp_en, "input select moved while the comparator runs");
+
+    // Trim outputs move only on a rising edge with SOC high
+    realtime clk_rose;
+    int      trim_moves;
+
+    always @(posedge clk) clk_rose = $realtime;
+
+    always @(trim_outputs)
+        if (watching && rst_n) begin
+            trim_moves++;
+            check(clk && clk_rose == $realtime && soc,
+                  $sformatf("trim outputs moved to %b away from a rising edge with SOC", trim_outputs));
+        end
 
     // Break before make of the input select. Each check waits for the other
     // select's edge of the same time step, so a one-edge swap fails.
@@ -434,6 +453,49 @@ module sar_ctrl_tb;
         check(!sample && sel_in && midscale, $sformatf("%s: not idle", name));
     endtask
 
+    // The p side rests at the sign and moves unit i to k[i] and unit 5 to
+    // the inverted sign. The n side is the complement.
+    function automatic logic [13:0] trim_levels(input logic [5:0] code);
+        logic [6:0] p;
+        p = {~code[5], code[4:0], code[5]};
+        return {p, ~p};
+    endfunction
+
+    // Move of one side in quarter steps, 2^(i+1) for unit i of 4 to 0 and
+    // one for unit 5
+    function automatic int side_quarters(input logic [5:0] moved, input logic rest);
+        int quarters;
+        quarters = int'(moved[5]) - int'(rest);
+        for (int i = 0; i < 5; i++)
+            quarters += (int'(moved[i]) - int'(rest)) * (2 << i);
+        return quarters;
+    endfunction
+
+    task automatic check_trim(input logic [5:0] code, input string name);
+        check(trim_outputs === trim_levels(code),
+              $sformatf("%s: trim outputs %b, expected code %0d", name, trim_outputs, $signed(code)));
+    endtask
+
+    // Trim outputs held at one code over the given clocks from a SOC edge,
+    // with the TRIM pins set to the next code in clock change_clock. A
+    // frame that follows a chained one starts inside clock 0.
+    task automatic hold_trim(input int clocks, input logic [5:0] code, input int change_clock,
+                             input logic [5:0] next, input bit started, input string name);
+        int moves;
+        for (int n = 0; n < clocks; n++) begin
+            if (!(started && n == 0)) begin
+                @(posedge clk);
+                #(PERIOD / 4.0);
+            end
+            if (n == 0) moves = trim_moves;
+            if (n == change_clock) trim = next;
+            check_trim(code, $sformatf("%s, clock %0d high phase", name, n));
+            #(PERIOD / 2.0);
+            check_trim(code, $sformatf("%s, clock %0d low phase", name, n));
+        end
+        check(trim_moves == moves, $sformatf("%s: trim outputs moved %0d times", name, trim_moves - moves));
+    endtask
+
     task automatic finish_run();
         unknown_outputs = $countones(unknown_mask);
         $display("failures = %0d", failures);
@@ -449,6 +511,7 @@ module sar_ctrl_tb;
         int  seed;
         real x;
         int  bad_counts [4];
+        int  trim_codes [5];
         int  edges, closes;
 
         failures           = 0;
@@ -653,6 +716,88 @@ module sar_ctrl_tb;
             check(!err, "reset released at an edge: err raised");
         end
         expect_quiet(12, "after reset released at an edge");
+
+        // TRIM codes taken by a conversion's SOC, by level and by weight.
+        // Each side moves k + 1/2 half steps, 2k + 1 quarter steps.
+        trim_codes[0] = -32;
+        trim_codes[1] = -1;
+        trim_codes[2] = 0;
+        trim_codes[3] = 1;
+        trim_codes[4] = 31;
+        foreach (trim_codes[i]) begin
+            string name;
+            name = $sformatf("TRIM = %0d", trim_codes[i]);
+            trim = trim_codes[i][5:0];
+            idle_clocks(2);
+            check_trim(i > 0 ? trim_codes[i - 1][5:0] : 6'd0, $sformatf("%s before its SOC", name));
+            request(1'b0, 0);
+            fork hold_trim(14, trim_codes[i][5:0], -1, 6'd0, 1'b0, name); join_none
+            frame_convert(-61.3 + 30.0 * i, 1'b0, -1, 1'b0, 1'b0, 1'b0, name);
+            check(side_quarters(trp_mv, trp_rest) == 2 * trim_codes[i] + 1,
+                  $sformatf("%s: P side moves %0d quarter steps", name, side_quarters(trp_mv, trp_rest)));
+            check(side_quarters(trn_mv, trn_rest) == -2 * trim_codes[i] - 1,
+                  $sformatf("%s: N side moves %0d quarter steps", name, side_quarters(trn_mv, trn_rest)));
+        end
+
+        // TRIM changed inside a conversion, SOC held high. The change waits
+        // for the SOC edge that ends the frame.
+        trim = 6'd9;
+        request(1'b0, 0);
+        fork hold_trim(14, 6'd9, 6, -6'sd13, 1'b0, "TRIM changed in clock 6"); join_none
+        frame_convert(88.8, 1'b0, -1, 1'b1, 1'b0, 1'b0, "TRIM changed in clock 6");
+        fork hold_trim(14, -6'sd13, -1, 6'd0, 1'b0, "TRIM taken at the next frame"); join_none
+        frame_convert(-42.1, 1'b0, -1, 1'b0, 1'b0, 1'b0, "TRIM taken at the next frame");
+        idle_clocks(2);
+
+        // TRIM changed with a SOC inside a conversion
+        trim = 6'd4;
+        request(1'b0, 0);
+        fork hold_trim(14, 6'd4, 5, -6'sd24, 1'b0, "TRIM with SOC in clock 6"); join_none
+        frame_convert(-5.6, 1'b0, 6, 1'b0, 1'b0, 1'b0, "TRIM with SOC in clock 6");
+        expect_quiet(20, "TRIM with SOC in clock 6");
+        check_trim(6'd4, "TRIM with SOC in clock 6, after the frame");
+        convert(5.6, "TRIM after SOC in clock 6");
+        check_trim(-6'sd24, "TRIM after SOC in clock 6");
+
+        // TRIM changed inside a burst, SOC in frame 1 ignored and low at
+        // its end
+        for (int i = 0; i < 4; i++) x_test[i] = (i == 0) ? 1.5 : -2.5;
+        trim = 6'd17;
+        request(1'b1, 4);
+        fork hold_trim(16, 6'd17, 2, -6'sd5, 1'b0, "TRIM changed in a burst"); join_none
+        frame_burst(4, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, "TRIM changed in a burst");
+        expect_quiet(12, "TRIM changed in a burst");
+        check_trim(6'd17, "TRIM changed in a burst, after the burst");
+
+        // Chained bursts and a conversion, SOC held high. Each new TRIM is
+        // taken at the SOC that ends the burst before it, and never at the
+        // frame edges inside a burst.
+        for (int i = 0; i < 4; i++) x_test[i] = (i == 3) ? 0.8 : -0.8;
+        request(1'b1, 4);
+        fork hold_trim(16, -6'sd5, 9, 6'd31, 1'b0, "TRIM in chained burst 1"); join_none
+        frame_burst(4, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, "TRIM in chained burst 1");
+        fork hold_trim(16, 6'd31, 13, -6'sd32, 1'b1, "TRIM in chained burst 2"); join_none
+        frame_burst(4, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, "TRIM in chained burst 2");
+        fork hold_trim(14, -6'sd32, -1, 6'd0, 1'b1, "TRIM burst to conversion"); join_none
+        frame_convert(-300.4, 1'b0, -1, 1'b0, 1'b1, 1'b1, "TRIM burst to conversion");
+        idle_clocks(2);
+
+        // Reset loads code 0 whatever the TRIM pins carry, and the pins are
+        // taken again only with the next SOC
+        trim = 6'd21;
+        convert(250.5, "TRIM = 21 before reset");
+        request(1'b0, 0);
+        fork release_soc(); join_none
+        repeat (5) @(posedge clk);
+        #(PERIOD / 3.0) rst_n = 1'b0;
+        #(SETTLE);
+        check_trim(6'd0, "reset mid frame with TRIM = 21");
+        idle_clocks(2);
+        @(negedge clk_ref) rst_n = 1'b1;
+        expect_quiet(6, "after reset with TRIM = 21");
+        check_trim(6'd0, "idle after reset with TRIM = 21");
+        convert(-250.5, "TRIM = 21 after reset");
+        check_trim(6'd21, "TRIM = 21 after reset");
 
         finish_run();
     end
