@@ -786,6 +786,7 @@ module sar_ctrl_tb;
         // taken again only with the next SOC
         trim = 6'd21;
         convert(250.5, "TRIM = 21 before reset");
+        check_trim(6'd21, "TRIM = 21 before reset");
         request(1'b0, 0);
         fork release_soc(); join_none
         repeat (5) @(posedge clk);
