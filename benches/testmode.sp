@@ -30,14 +30,26 @@ rinn     inn_s     vinn    100
 rtstp    tstp_s    vtestp  100
 rtstn    tstn_s    vtestn  100
 
-* TEST is stepped too, and read by the controller at SOC
-vtest_s test_s 0  dc 0
-rtest   test_s test   100
+* TEST and TRIM are stepped too, and read by the controller at SOC
+vtest_s test_s   0  dc 0
+rtest   test_s   test   100
+vtrim5  trim5_s  0  dc 0
+vtrim4  trim4_s  0  dc 0
+vtrim3  trim3_s  0  dc 0
+vtrim2  trim2_s  0  dc 0
+vtrim1  trim1_s  0  dc 0
+vtrim0  trim0_s  0  dc 0
+rtrim5  trim5_s  trim5  100
+rtrim4  trim4_s  trim4  100
+rtrim3  trim3_s  trim3  100
+rtrim2  trim2_s  trim2  100
+rtrim1  trim1_s  trim1  100
+rtrim0  trim0_s  trim0  100
 
 * TCOUNT = 4
 xadc  vinp vinn vtestp vtestn vref vdda 0 vddd 0
 +     clk rst_n high test low low low low high low low
-+     low low low low low low
++     trim5 trim4 trim3 trim2 trim1 trim0
 +     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc unres tm_bit tm_strobe tm_done err
 +     thole_sar
 
@@ -67,7 +79,8 @@ let span   = 28
 let far    = 1.0
 let failed = 0
 let isolation_failed = 0
-let tend   = 179*tclk
+let trim_failed = 0
+let tend   = 307*tclk
 
 * The pin pair that is not selected sits 1 V differential away, so any
 * leakage or overlap of the select TGs moves the reading.
@@ -197,6 +210,8 @@ let fifty = base + (low + high)/2*grid
 
 * conversion after the bursts, read 0.15 clock after its EOC
 delete all
+let tstop = 177.65*tclk
+stop when time = $&tstop
 resume
 let tread = 177.65*tclk
 meas tran eocfinal find v(eoc) at=$&tread
@@ -221,6 +236,172 @@ if code > 256
   echo "testmode: the conversion after the bursts did not read the signal pins"
   let isolation_failed = 1
 end
+
+* ---------------------------------------------------------------------------
+* offset trim
+* ---------------------------------------------------------------------------
+* TRIM is bisected with the test pins at zero for the last code whose burst
+* reads low, -32 being taken as low and 32 as high. The first probe is code
+* 0 at zero input, which the search above has already answered. Zero lies on
+* that search's grid, so the burst would read low at or below its low point
+* and high at or above its high point.
+let trim_low  = -32
+let trim_high = 32
+if failed = 0
+  if floor(-base/grid + 0.5) <= low
+    let trim_low = 0
+  else
+    let trim_high = 0
+  end
+else
+  echo "testmode: no 50% point at code 0 to start the trim from"
+  let trim_failed = 1
+end
+
+* TEST rises again in the conversion, so five trim bursts follow it from
+* cycle 178. The controller takes TRIM with the SOC that ends a burst,
+* where the burst's fourth strobe only comes out, so each next code is set
+* from the first three decisions and the fourth must not turn the majority.
+* One stop a burst reads the fourth strobe of the burst before and the
+* first three of its own, which lie 4 cycles apart.
+alter vtest_s dc = $&supply
+let reads_high = 0
+let ones = 0
+let b = 0
+while b < 6
+  let trim_code = floor((trim_low + trim_high)/2)
+  if b = 5
+    let trim_code = trim_low
+    if trim_low = -32
+      let trim_code = trim_high
+    end
+  end
+  let unsigned = trim_code + 64*(trim_code lt 0)
+  foreach bit 5 4 3 2 1 0
+    let level = supply*(floor(unsigned/2^$bit) - 2*floor(unsigned/2^($bit + 1)))
+    alter vtrim$bit dc = $&level
+  end
+
+  * test pins to zero once the signal TGs are open
+  let start = 178 + 16*b
+  if b = 0
+    delete all
+    let tstop = 178.65*tclk
+    stop when time = $&tstop
+    resume
+    let vp = 0.6
+    alter vtstp_s dc = $&vp
+    alter vtstn_s dc = $&vp
+  end
+
+  let last = 3
+  if b = 5
+    let last = 0
+  end
+  delete all
+  let tstop = (start + 4*last + 0.65)*tclk
+  stop when time = $&tstop
+  resume
+  let m = 0
+  if b = 0
+    let m = 1
+  end
+  while m <= last
+    let tread  = (start + 4*m + 0.65)*tclk
+    let strobe = -1
+    let value  = -1
+    let flag   = -1
+    meas tran strobe find v(tm_strobe) at=$&tread
+    meas tran value  find v(tm_bit)    at=$&tread
+    meas tran flag   find v(unres)     at=$&tread
+    if (strobe < supply/2) | (value < -0.5) | (flag < -0.5) | (flag > supply/2)
+      let cycle = start + 4*m
+      echo "testmode: no valid trim strobe in cycle $&cycle"
+      let trim_failed = 1
+    end
+    if value > supply/2
+      let ones = ones + 1
+    end
+    if m = 0
+      let majority = ones ge 2
+      if majority ne reads_high
+        echo "testmode: the fourth decision of the trim burst before cycle $&start turned its majority"
+        let trim_failed = 1
+      end
+      let ones = 0
+    end
+    let m = m + 1
+  end
+  if b < 5
+    let reads_high = ones ge 2
+    if reads_high
+      let trim_high = trim_code
+    else
+      let trim_low = trim_code
+    end
+  end
+  let b = b + 1
+end
+
+* The trimmed code's 50% point lies at or above zero, since its burst read
+* low there. When every probe read high, code -31 is taken, whose point
+* lies below zero. Three bursts from cycle 258 read the point over 0.5 mV
+* on its side of zero in steps of 1/16 mV, a quarter of the 0.25 mV bound of
+* its row, as the search above steps a quarter of its 1 mV.
+let fine      = 1e-3/16
+let fine_span = 8
+let fine_base = 0
+if trim_low = -32
+  let fine_base = -fine_span*fine
+end
+let low  = 0
+let high = fine_span
+let b = 0
+while b < 3
+  let probe = floor((low + high)/2)
+  let vd = fine_base + probe*fine
+  let vp = 0.6 + vd/2
+  let vn = 0.6 - vd/2
+  alter vtstp_s dc = $&vp
+  alter vtstn_s dc = $&vn
+  let start = 258 + 16*b
+  delete all
+  let tstop = (start + 16 + 0.65)*tclk
+  stop when time = $&tstop
+  resume
+  let ones = 0
+  let j = 0
+  while j < 4
+    let tread  = (start + 4*j + 4 + 0.65)*tclk
+    let strobe = -1
+    let value  = -1
+    let flag   = -1
+    meas tran strobe find v(tm_strobe) at=$&tread
+    meas tran value  find v(tm_bit)    at=$&tread
+    meas tran flag   find v(unres)     at=$&tread
+    if (strobe < supply/2) | (value < -0.5) | (flag < -0.5) | (flag > supply/2)
+      echo "testmode: trimmed burst $&b decision $&j has no valid strobe"
+      let trim_failed = 1
+    end
+    if value > supply/2
+      let ones = ones + 1
+    end
+    let j = j + 1
+  end
+  if ones >= 2
+    let high = probe
+  else
+    let low = probe
+  end
+  let b = b + 1
+end
+if ((fine_base = 0) & (high = fine_span)) | ((fine_base < 0) & (low = 0))
+  echo "testmode: the trimmed 50% point lies more than 0.5 mV from zero"
+  let trim_failed = 1
+end
+let trimmed = fine_base + (low + high)/2*fine
+delete all
+resume
 
 * ---------------------------------------------------------------------------
 * current between the pin pairs
@@ -271,6 +452,11 @@ end
 if isolation_failed = 0
   let cross_ua = cross*1e6
   echo "cross_ua = $&cross_ua"
+end
+if trim_failed = 0
+  let trimmed_mv = abs(trimmed)*1e3
+  echo "trim_code = $&trim_code"
+  echo "trimmed_mv = $&trimmed_mv"
 end
 .endc
 .end

@@ -508,6 +508,29 @@ with an error: signoff reads each entry as a file, and three different
 files must exist. Each attempt is now a short record of its own in
 doc/attempts/, with the change, the run and the figure.
 
+3.24 Cost of the trim procedure in the testmode bench
+-----------------------------------------------------
+
+The first testmode deck with the trim procedure ran six trim bursts
+straight after the test-mode search, read the trimmed 50% point in five
+bursts on a 1/32 mV grid from -0.5 to +0.5 mV and ended with the
+conversion. It took 875 s of analysis against about 510 s for the same
+phases without the trim (testmode, tt, no mismatch, schematic CDAC, ngspice
+run of 2026-12-26 with the analysis time printed after each phase). A burst
+cost 33 s, about 2.1 s a cycle against 3.3 s in a conversion, so the eleven
+bursts came to 6.1 minutes.
+
+The deck now keeps the conversion right after the test-mode search and
+starts the trim bursts straight after it. The first probe, code 0 at zero
+input, is read from the test-mode search at code 0, so five bursts bisect
+the 64 codes. The trimmed point is read only on the side of zero that the
+bisection has fixed, in three bursts of 1/16 mV. A run now takes 747 s
+of CPU and 70173 time points against 466 s and 43362 without the trim
+(testmode, tt, no mismatch, schematic CDAC, direct ngspice runs of both
+decks side by side, 2026-12-26). The trim adds about 60% to a run, so the
+7.6 minutes a run of the CI run of 2026-12-26 would grow by about 4.6
+minutes. A fourth burst on a 1/32 mV grid would add about 35 s.
+
 4. Layout
 =========
 
