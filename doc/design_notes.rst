@@ -259,6 +259,15 @@ converter benches count frames from the first rising edge, so their fixture
 now releases RST_N at a sixteenth of a period and gives two short clock
 pulses before cycle 0.
 
+2.7 Code before the first TRIM case
+-----------------------------------
+
+The controller bench's first TRIM cases checked the trim outputs before
+each code's SOC against the code before it in their list, taken cyclically,
+so the first case expected code 31 while the controller still held code 0
+from the reset, and a correct controller failed (make logic of 2026-12-26).
+The check now expects code 0 before the first SOC.
+
 3. Benches
 ==========
 
@@ -530,6 +539,29 @@ another mismatch. With HOME set to the run's spice folder the repeat read
 code -7 and the same offsets (drift, tt, sample 1, signoff sim of
 2026-12-26). A deck is therefore run by hand only with signoff's
 .spiceinit.
+
+3.27 Cost of the trim procedure in the testmode bench
+-----------------------------------------------------
+
+The first testmode deck with the trim procedure ran six trim bursts
+straight after the test-mode search, read the trimmed 50% point in five
+bursts on a 1/32 mV grid from -0.5 to +0.5 mV and ended with the
+conversion. It took 875 s of analysis against about 510 s for the same
+phases without the trim (testmode, tt, no mismatch, schematic CDAC, ngspice
+run of 2026-12-26 with the analysis time printed after each phase). A burst
+cost 33 s, about 2.1 s a cycle against 3.3 s in a conversion, so the eleven
+bursts came to 6.1 minutes.
+
+The deck now keeps the conversion right after the test-mode search and
+starts the trim bursts straight after it. The first probe, code 0 at zero
+input, is read from the test-mode search at code 0, so five bursts bisect
+the 64 codes. The trimmed point is read only on the side of zero that the
+bisection has fixed, in three bursts of 1/16 mV. A run now takes 747 s
+of CPU and 70173 time points against 466 s and 43362 without the trim
+(testmode, tt, no mismatch, schematic CDAC, direct ngspice runs of both
+decks side by side, 2026-12-26). The trim adds about 60% to a run, so the
+7.6 minutes a run of the CI run of 2026-12-26 would grow by about 4.6
+minutes. A fourth burst on a 1/32 mV grid would add about 35 s.
 
 4. Layout
 =========
