@@ -5,9 +5,10 @@
 // 2026-12-25, extracted core), with the unit mismatch set to 0 so that every
 // input has one expected code. Each line's capacitance is its unit count
 // times the unit, as the schematic CDAC gives it, the comparator's share of
-// the top plate is left at 0 and the hold gain at 1. The trim units' moves
-// are those of the block run of design notes Section 1.13 at tt. VTC_GAIN
-// in ns/V, times in ns, the rest in SI units.
+// the top plate is left at 0 and the hold gain at 1. The trim units move
+// the top plates by nothing, so every code follows its input alone and the
+// bench checks the controller's trim outputs themselves. VTC_GAIN in ns/V,
+// times in ns, the rest in SI units.
 
 localparam real    VREF            = 1.2;
 localparam real    HOLD_GAIN       = 1.0;
@@ -81,15 +82,16 @@ function automatic real line_capacitance(input integer line);
     endcase
 endfunction
 
-// top-plate move of each trim unit from ground to VREF in V, units 5 to 0
+// top-plate move of each trim unit from ground to VREF in V, units 5 to 0,
+// none in this bench
 function automatic real trim_volts(input integer unit);
     case (unit)
-         5:      return 5.470000e-05;
-         4:      return 1.640000e-03;
-         3:      return 8.200000e-04;
-         2:      return 4.100000e-04;
-         1:      return 2.050000e-04;
-         0:      return 1.025000e-04;
+         5:      return 0.0;
+         4:      return 0.0;
+         3:      return 0.0;
+         2:      return 0.0;
+         1:      return 0.0;
+         0:      return 0.0;
         default: return 0.0;
     endcase
 endfunction
