@@ -523,9 +523,8 @@ and core), where the schematic read 0.0247.
 The converter was reviewed a third time once every part of the
 specification was built and met with the comparator core extracted. Each
 finding is given below with its failing case, its severity, the fix and the
-run that covers it. R19 to R21 concern the offset trim, which is not built
-yet, and R23 also sets power budgets that belong to the power-down mode,
-which is not built either.
+run that covers it. R19 to R21 concern the offset trim, and R23 also sets
+power budgets that belong to the power-down mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -541,22 +540,33 @@ which is not built either.
        still falling, so its step is neither a capacitor ratio nor
        independent of the input.
      - serious
-     - The trim moves at least 20 ns after the hold edge and settles before
-       the MSB evaluation.
-     - the trim bench, not built
+     - The trim units move on GO, which the drawn trim timer raises from a
+       copy of the bias current about 50 ns after the hold edge, and the
+       bridge of the units is held at its rest level while the switch
+       tracks (design notes, Section 1.13).
+     - trim (step at 0.1, 0.6 and 1.1 V against the AC capacitance ratio,
+       every corner; GO time at ss_cold); trim_timer (GO at 20 to 120 ns,
+       every corner)
    * - R20
      - A one-sided trim array adds 0.5% of C_T to the top-plate parasitic.
      - serious
      - Both top plates move, in opposite directions, from a rest level that
-       the code sends them away from. The drawn CDAC half leaves 16 dummy
-       sites at its centre for them.
+       the code sends them away from. The units sit behind a bridge
+       capacitor of 4 x 3.3 um, which adds about 26 fF to a top plate, in a
+       middle column of the drawn CDAC half (design notes, Sections 4.16 to
+       4.19).
      - cdac_step and fullscale on the drawn CDAC, every corner
    * - R21
      - A trim step of 0.1 mV reaches only 3.1 mV, and a tester that rounds
        from a nominal step is left 0.45 mV off.
      - serious
      - A step of 0.17 to 0.25 mV, bisected by the tester with no step value.
-     - the testmode bench with the tester's bisection, not built
+       The step is about 0.18 mV, low in its window, because a noisy
+       majority at the decisive probe can leave a die one code off
+       (design notes, Section 4.19).
+     - trim (steps, range); testmode_trimmed (the tester's bisection on
+       each sample, every corner); model_trim_residual (1000 dies with the
+       comparator noise, every corner); trim_drift
    * - R22
      - CI cost about 232 CPU minutes, near the limit of a 2-core machine, and
        the delayed-clock adc_dc started last and ran alone.
