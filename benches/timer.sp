@@ -28,9 +28,10 @@ xbtrk    sample_src  0  0  vdd  vdd  sample_t  sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 * device under test and its load
 * ---------------------------------------------------------------------------
-* GO selects between the rest and moved levels of the twelve trim units.
-* The rest inputs are low and the moved ones high, so every mux output
-* switches with GO.
+* GO drives one logic input of the controller, which sets the twelve trim
+* units from their rest to their moved levels. Twelve kit mux selects,
+* each switching with GO, load it more than that input does, so the
+* delay here errs late.
 xtimer  sample_t  go  vbn  vdd  0  trim_timer
 
 xmp5  0  vdd  go  0  0  vdd  vdd  tp5  sky130_fd_sc_hd__mux2_1

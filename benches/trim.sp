@@ -56,6 +56,8 @@ etn2    r_tn2  0  vdd  trim2  1
 etn1    r_tn1  0  vdd  trim1  1
 etn0    r_tn0  0  vdd  trim0  1
 
+* The controller selects each unit's rest or moved level on GO. Kit muxes
+* stand in for that logic here.
 xbtrk  sample_src  0  0  vdd  vdd  sample_t  sky130_fd_sc_hd__buf_2
 xtimer sample_t  go  vbn  vdd  0  trim_timer
 

@@ -22,14 +22,14 @@
 
 aclk   [clk]  [l_clk]  to_clock
 ain    [rst_n soc test tcount6 tcount5 tcount4 tcount3 tcount2 tcount1 tcount0
-+       trim5 trim4 trim3 trim2 trim1 trim0
++       trim5 trim4 trim3 trim2 trim1 trim0 go
 +       b_outp b_outn b_valid]
 +      [l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0
-+       l_tr5 l_tr4 l_tr3 l_tr2 l_tr1 l_tr0
++       l_tr5 l_tr4 l_tr3 l_tr2 l_tr1 l_tr0 l_go
 +       l_outp l_outn l_valid]  to_logic
 
 actrl  [l_clk l_rst_n l_soc l_test l_tc6 l_tc5 l_tc4 l_tc3 l_tc2 l_tc1 l_tc0
-+       l_tr5 l_tr4 l_tr3 l_tr2 l_tr1 l_tr0
++       l_tr5 l_tr4 l_tr3 l_tr2 l_tr1 l_tr0 l_go
 +       l_outp l_outn l_valid]
 +      [l_d9 l_d8 l_d7 l_d6 l_d5 l_d4 l_d3 l_d2 l_d1 l_d0
 +       l_eoc l_unres l_tm_bit l_tm_strobe l_tm_done l_err
@@ -111,28 +111,14 @@ xbnl1  r_nl1  vssa vssa vdda vdda nl1  sky130_fd_sc_hd__buf_2
 xbn0   r_n0   vssa vssa vdda vdda n0   sky130_fd_sc_hd__buf_2
 
 * offset trim
-* Each trim unit takes its rest level from the controller until GO rises,
-* about 50 ns after the hold edge, and then its moved level (design notes,
-* Section 1.13). The timer has a buffer of its own, so the switch's halves
-* keep equal loads.
+* GO rises about 50 ns after the hold edge (design notes, Section 1.13),
+* and the controller then sets each trim unit from its rest level to its
+* moved level. The trim lines join the drivers of the CDAC halves from the
+* bridge, without kit buffers: the units move 100 ns before the first
+* decision, so no buffer delay matters there. The timer has a buffer of
+* its own, so the switch's halves keep equal loads.
 xbtrk  r_sample  vssa vssa vdda vdda sample_t  sky130_fd_sc_hd__buf_2
 xtimer sample_t  go  vbn  vdda  vssa  trim_timer
-
-xmtp5  r_tpr  r_tp5  go  vssa vssa vdda vdda  tp5  sky130_fd_sc_hd__mux2_1
-xmtp4  r_tpr  r_tp4  go  vssa vssa vdda vdda  tp4  sky130_fd_sc_hd__mux2_1
-xmtp3  r_tpr  r_tp3  go  vssa vssa vdda vdda  tp3  sky130_fd_sc_hd__mux2_1
-xmtp2  r_tpr  r_tp2  go  vssa vssa vdda vdda  tp2  sky130_fd_sc_hd__mux2_1
-xmtp1  r_tpr  r_tp1  go  vssa vssa vdda vdda  tp1  sky130_fd_sc_hd__mux2_1
-xmtp0  r_tpr  r_tp0  go  vssa vssa vdda vdda  tp0  sky130_fd_sc_hd__mux2_1
-xbtpr  r_tpr  vssa vssa vdda vdda  tpr  sky130_fd_sc_hd__buf_2
-
-xmtn5  r_tnr  r_tn5  go  vssa vssa vdda vdda  tn5  sky130_fd_sc_hd__mux2_1
-xmtn4  r_tnr  r_tn4  go  vssa vssa vdda vdda  tn4  sky130_fd_sc_hd__mux2_1
-xmtn3  r_tnr  r_tn3  go  vssa vssa vdda vdda  tn3  sky130_fd_sc_hd__mux2_1
-xmtn2  r_tnr  r_tn2  go  vssa vssa vdda vdda  tn2  sky130_fd_sc_hd__mux2_1
-xmtn1  r_tnr  r_tn1  go  vssa vssa vdda vdda  tn1  sky130_fd_sc_hd__mux2_1
-xmtn0  r_tnr  r_tn0  go  vssa vssa vdda vdda  tn0  sky130_fd_sc_hd__mux2_1
-xbtnr  r_tnr  vssa vssa vdda vdda  tnr  sky130_fd_sc_hd__buf_2
 
 * comparator clock, gated while the controller samples
 xgclk  clk r_cmp_en vssa vssa vdda vdda cmp_clk  sky130_fd_sc_hd__and2_4
@@ -144,9 +130,9 @@ xswp  vinp  vtestp  topp  sel_in_p  sel_test_p  sample_p  vdda  vssa  sample_swi
 xswn  vinn  vtestn  topn  sel_in_n  sel_test_n  sample_n  vdda  vssa  sample_switch
 
 xdacp  topp  ph8 ph7 ph6 ph5 ph4 ph3 ph2 ph1  pl8 pl7 pl6 pl5 pl4 pl3 pl2 pl1  p0
-+      tp5 tp4 tp3 tp2 tp1 tp0 tpr  sample_p  vref  vdda  vssa  cdac_half
++      r_tp5 r_tp4 r_tp3 r_tp2 r_tp1 r_tp0 r_tpr  sample_p  vref  vdda  vssa  cdac_half
 xdacn  topn  nh8 nh7 nh6 nh5 nh4 nh3 nh2 nh1  nl8 nl7 nl6 nl5 nl4 nl3 nl2 nl1  n0
-+      tn5 tn4 tn3 tn2 tn1 tn0 tnr  sample_n  vref  vdda  vssa  cdac_half
++      r_tn5 r_tn4 r_tn3 r_tn2 r_tn1 r_tn0 r_tnr  sample_n  vref  vdda  vssa  cdac_half
 
 * ---------------------------------------------------------------------------
 * comparator

@@ -29,7 +29,7 @@ xmn3  y     x       vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122
 xmn4  x     y       s4    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmn5  s4    sb      vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
-* output, for the select inputs of twelve kit muxes
+* output, to the controller's TRIM_GO input
 xmp6  yb    y       vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
 xmn6  yb    y       vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 xmp7  go    yb      vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94

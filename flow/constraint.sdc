@@ -35,3 +35,8 @@ set_input_delay  -min 0.0          -clock clk $comparator_pins
 
 set_output_delay -max $port_budget -clock clk [all_outputs]
 set_output_delay -min 0.0          -clock clk [all_outputs]
+
+# TRIM_GO comes from the trim timer about 50 ns after a falling edge, with
+# no relation to the clock tree. Its path to the trim outputs has over
+# 100 ns to settle before the first decision, so it is not timed.
+set_false_path -from [get_ports trim_go]

@@ -20,9 +20,9 @@ module signal_path (
     input  logic [8:1] ctln_h,
     input  logic [8:1] ctln_l,
     input  logic       ctln_0,
-    input  logic [5:0] trp_mv,
+    input  logic [5:0] trp_ctl,
     input  logic       trp_rest,
-    input  logic [5:0] trn_mv,
+    input  logic [5:0] trn_ctl,
     input  logic       trn_rest,
     input  logic       cmp_clk,
     output logic       cmp_outp,
@@ -43,7 +43,7 @@ module signal_path (
         .ctl_h    (ctlp_h),
         .ctl_l    (ctlp_l),
         .ctl_0    (ctlp_0),
-        .trim_mv  (trp_mv),
+        .trim_ctl (trp_ctl),
         .trim_rest(trp_rest),
         .top      (topp)
     );
@@ -57,7 +57,7 @@ module signal_path (
         .ctl_h    (ctln_h),
         .ctl_l    (ctln_l),
         .ctl_0    (ctln_0),
-        .trim_mv  (trn_mv),
+        .trim_ctl (trn_ctl),
         .trim_rest(trn_rest),
         .top      (topn)
     );

@@ -15,7 +15,7 @@ module top_plate #(
     input  logic [8:1] ctl_h,
     input  logic [8:1] ctl_l,
     input  logic       ctl_0,
-    input  logic [5:0] trim_mv,
+    input  logic [5:0] trim_ctl,
     input  logic       trim_rest,
     output real        top
 );
@@ -132,16 +132,18 @@ module top_plate #(
     // Trim
     // -----------------------------------------------------------------------
     // The bridge is held at the rest level while the switch tracks, so the
-    // sample does not see the trim. Once the sampling gate has fallen, each
-    // unit whose moved level differs from the rest level moves the plate
-    // by its own share of VREF, before the first decision.
+    // sample does not see the trim. Once the controller moves a unit away
+    // from that level after the hold edge, the unit moves the plate by its
+    // own share of VREF.
+
+    logic rest_held;
 
     function automatic real trim_shift;
         real shift;
         shift = 0.0;
         for (int unit = 0; unit < TRIM_UNITS; unit++)
-            if (trim_mv[unit] != trim_rest)
-                shift = trim_mv[unit] ? shift + trim_volts(unit) : shift - trim_volts(unit);
+            if (trim_ctl[unit] != rest_held)
+                shift = trim_ctl[unit] ? shift + trim_volts(unit) : shift - trim_volts(unit);
         return shift;
     endfunction
 
@@ -161,6 +163,7 @@ module top_plate #(
     initial begin
         held        = VREF / 2.0;
         bottom_held = {{8{1'b1}}, {8{1'b0}}, 1'b1};
+        rest_held   = 1'b0;
     end
 
     // The comparator's input joins the plate only after the hold, with the
@@ -172,15 +175,15 @@ module top_plate #(
         settle();
         held        = plate + noisy * $sqrt(BOLTZMANN * TEMP_KELVIN / sampled_farad)
                                       * $dist_normal(seed, 0, 1000000) * 1.0e-6;
-        held        = VREF / 2.0 + (held - VREF / 2.0) * HOLD_GAIN * sampled_farad / total_farad
-                    + trim_shift();
+        held        = VREF / 2.0 + (held - VREF / 2.0) * HOLD_GAIN * sampled_farad / total_farad;
         bottom_held = bottom;
-        top         = held;
+        rest_held   = trim_rest;
+        top         = held + trim_shift();
     end
 
-    always @(bottom) begin
+    always @(bottom or trim_ctl) begin
         if (!tracking) begin
-            top = held;
+            top = held + trim_shift();
             for (int line = 0; line < LINES; line++)
                 if (bottom[line] != bottom_held[line])
                     top = bottom[line] ? top + step_volts[line] : top - step_volts[line];

@@ -11,6 +11,7 @@ module sar_ctrl (
     input  logic       test,
     input  logic [6:0] tcount,
     input  logic [5:0] trim,
+    input  logic       trim_go,
     input  logic       cmp_outp,
     input  logic       cmp_outn,
     input  logic       cmp_valid,
@@ -33,9 +34,9 @@ module sar_ctrl (
     output logic [8:1] ctln_h,
     output logic [8:1] ctln_l,
     output logic       ctln_0,
-    output logic [5:0] trp_mv,
+    output logic [5:0] trp_ctl,
     output logic       trp_rest,
-    output logic [5:0] trn_mv,
+    output logic [5:0] trn_ctl,
     output logic       trn_rest
 );
 
@@ -268,11 +269,14 @@ module sar_ctrl (
     //
     // Every unit of the p side rests at s and moves to the complement where
     // m uses it, which is the level of its own bit k[i]; unit 5 moves to ~s.
-    // The n side is the complement of the p side throughout. The analog
-    // side holds each unit at its rest level until the sampling gate has
-    // fallen, then sets the moved level.
+    // The n side is the complement of the p side throughout.
+    //
+    // TRIM_GO comes from the trim timer, which raises it once the sampling
+    // gate has fallen. Until then every unit sits at its rest level, so the
+    // move is a path from TRIM_GO to the outputs and no clock edge.
 
     logic [5:0] trim_taken;
+    logic [5:0] trp_moved;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -282,10 +286,11 @@ module sar_ctrl (
         end
     end
 
-    assign trp_rest = trim_taken[5];
-    assign trp_mv   = {~trim_taken[5], trim_taken[4:0]};
-    assign trn_rest = ~trp_rest;
-    assign trn_mv   = ~trp_mv;
+    assign trp_moved = {~trim_taken[5], trim_taken[4:0]};
+    assign trp_rest  = trim_taken[5];
+    assign trp_ctl   = trim_go ? trp_moved : {6{trp_rest}};
+    assign trn_rest  = ~trp_rest;
+    assign trn_ctl   = ~trp_ctl;
 
     // -----------------------------------------------------------------------
     // Result outputs, rising edge

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module sar_ctrl_cosim (
-    input  logic [19:0]  din,
+    input  logic [20:0]  din,
     output logic [67:64] dout_top,
     output logic [63:32] dout_high,
     output logic [31:0]  dout_low
@@ -16,16 +16,17 @@ module sar_ctrl_cosim (
     logic       sample, sel_in, sel_test, cmp_en;
     logic [8:1] ctlp_h, ctlp_l, ctln_h, ctln_l;
     logic       ctlp_0, ctln_0;
-    logic [5:0] trp_mv, trn_mv;
+    logic [5:0] trp_ctl, trn_ctl;
     logic       trp_rest, trn_rest;
 
     sar_ctrl controller (
-        .clk       (din[19]),
-        .rst_n     (din[18]),
-        .soc       (din[17]),
-        .test      (din[16]),
-        .tcount    (din[15:9]),
-        .trim      (din[8:3]),
+        .clk       (din[20]),
+        .rst_n     (din[19]),
+        .soc       (din[18]),
+        .test      (din[17]),
+        .tcount    (din[16:10]),
+        .trim      (din[9:4]),
+        .trim_go   (din[3]),
         .cmp_outp  (din[2]),
         .cmp_outn  (din[1]),
         .cmp_valid (din[0]),
@@ -46,29 +47,29 @@ module sar_ctrl_cosim (
         .ctln_h    (ctln_h),
         .ctln_l    (ctln_l),
         .ctln_0    (ctln_0),
-        .trp_mv    (trp_mv),
+        .trp_ctl   (trp_ctl),
         .trp_rest  (trp_rest),
-        .trn_mv    (trn_mv),
+        .trn_ctl   (trn_ctl),
         .trn_rest  (trn_rest)
     );
 
     // ivlng maps the ports in declaration order and each vector MSB first,
-    // so the first node of a d_cosim list is din[19] or dout[67]. The
+    // so the first node of a d_cosim list is din[20] or dout[67]. The
     // outputs are split at bits 64 and 32 because ivlng hangs on a port
     // wider than 32 bits. On the SPICE side they still read as one list
     // dout[67:0].
     //
     //   din     signal          dout     signal
-    //   19      clk             67:58    d[9:0]
-    //   18      rst_n           57       eoc
-    //   17      soc             56       unres
-    //   16      test            55       tm_bit
-    //   15:9    tcount[6:0]     54       tm_strobe
-    //   8:3     trim[5:0]       53       tm_done
-    //   2       cmp_outp        52       err
-    //   1       cmp_outn        51       sample
-    //   0       cmp_valid       50       sel_in
-    //                           49       sel_test
+    //   20      clk             67:58    d[9:0]
+    //   19      rst_n           57       eoc
+    //   18      soc             56       unres
+    //   17      test            55       tm_bit
+    //   16:10   tcount[6:0]     54       tm_strobe
+    //   9:4     trim[5:0]       53       tm_done
+    //   3       trim_go         52       err
+    //   2       cmp_outp        51       sample
+    //   1       cmp_outn        50       sel_in
+    //   0       cmp_valid       49       sel_test
     //                           48       cmp_en
     //                           47:40    ctlp_h[8:1]
     //                           39:32    ctlp_l[8:1]
@@ -76,14 +77,14 @@ module sar_ctrl_cosim (
     //                           30:23    ctln_h[8:1]
     //                           22:15    ctln_l[8:1]
     //                           14       ctln_0
-    //                           13:8     trp_mv[5:0]
+    //                           13:8     trp_ctl[5:0]
     //                           7        trp_rest
-    //                           6:1      trn_mv[5:0]
+    //                           6:1      trn_ctl[5:0]
     //                           0        trn_rest
     assign {dout_top, dout_high, dout_low} = {d, eoc, unres, tm_bit, tm_strobe, tm_done, err,
                                               sample, sel_in, sel_test, cmp_en,
                                               ctlp_h, ctlp_l, ctlp_0,
                                               ctln_h, ctln_l, ctln_0,
-                                              trp_mv, trp_rest, trn_mv, trn_rest};
+                                              trp_ctl, trp_rest, trn_ctl, trn_rest};
 
 endmodule

@@ -43,6 +43,7 @@ module sar_ctrl_tb;
     logic       test;
     logic [6:0] tcount;
     logic [5:0] trim;
+    logic       trim_go;
     logic       cmp_outp, cmp_outn, cmp_valid;
 
     logic [9:0] d;
@@ -50,7 +51,7 @@ module sar_ctrl_tb;
     logic       sample, sel_in, sel_test, cmp_en;
     logic [8:1] ctlp_h, ctlp_l, ctln_h, ctln_l;
     logic       ctlp_0, ctln_0;
-    logic [5:0] trp_mv, trn_mv;
+    logic [5:0] trp_ctl, trn_ctl;
     logic       trp_rest, trn_rest;
 
     sar_ctrl dut (
@@ -60,6 +61,7 @@ module sar_ctrl_tb;
         .test      (test),
         .tcount    (tcount),
         .trim      (trim),
+        .trim_go   (trim_go),
         .cmp_outp  (cmp_outp),
         .cmp_outn  (cmp_outn),
         .cmp_valid (cmp_valid),
@@ -80,13 +82,13 @@ module sar_ctrl_tb;
         .ctln_h    (ctln_h),
         .ctln_l    (ctln_l),
         .ctln_0    (ctln_0),
-        .trp_mv    (trp_mv),
+        .trp_ctl    (trp_ctl),
         .trp_rest  (trp_rest),
-        .trn_mv    (trn_mv),
+        .trn_ctl    (trn_ctl),
         .trn_rest  (trn_rest)
     );
 
-    wire [13:0] trim_outputs = {trp_mv, trp_rest, trn_mv, trn_rest};
+    wire [13:0] trim_outputs = {trp_ctl, trp_rest, trn_ctl, trn_rest};
 
     wire [67:0] outputs = {d, eoc, unres, tm_bit, tm_strobe, tm_done, err,
                            sample, sel_in, sel_test, cmp_en,
@@ -525,6 +527,7 @@ module sar_ctrl_tb;
         seed               = 11;
         {soc, test, tcount}             = '0;
         trim                            = '0;
+        trim_go                         = 1'b1;
         dropped            = 1'b0;
         foreach (x_test[i]) x_test[i] = 0.0;
 
@@ -733,11 +736,25 @@ module sar_ctrl_tb;
             request(1'b0, 0);
             fork hold_trim(14, trim_codes[i][5:0], -1, 6'd0, 1'b0, name); join_none
             frame_convert(-61.3 + 30.0 * i, 1'b0, -1, 1'b0, 1'b0, 1'b0, name);
-            check(side_quarters(trp_mv, trp_rest) == 2 * trim_codes[i] + 1,
-                  $sformatf("%s: P side moves %0d quarter steps", name, side_quarters(trp_mv, trp_rest)));
-            check(side_quarters(trn_mv, trn_rest) == -2 * trim_codes[i] - 1,
-                  $sformatf("%s: N side moves %0d quarter steps", name, side_quarters(trn_mv, trn_rest)));
+            check(side_quarters(trp_ctl, trp_rest) == 2 * trim_codes[i] + 1,
+                  $sformatf("%s: P side moves %0d quarter steps", name, side_quarters(trp_ctl, trp_rest)));
+            check(side_quarters(trn_ctl, trn_rest) == -2 * trim_codes[i] - 1,
+                  $sformatf("%s: N side moves %0d quarter steps", name, side_quarters(trn_ctl, trn_rest)));
         end
+
+        // Until TRIM_GO rises every unit sits at the rest level of its side.
+        // These moves come from TRIM_GO, not a clock edge, so the edge
+        // monitor is off for them.
+        watching = 1'b0;
+        trim_go  = 1'b0;
+        #(PERIOD / 8.0);
+        check(trp_ctl == {6{trp_rest}} && trn_ctl == {6{trn_rest}} && trp_rest == !trn_rest,
+              $sformatf("TRIM_GO low: units at %b and %b, rest levels %b and %b",
+                        trp_ctl, trn_ctl, trp_rest, trn_rest));
+        trim_go = 1'b1;
+        #(PERIOD / 8.0);
+        check(side_quarters(trp_ctl, trp_rest) == 63, "TRIM_GO high again: code 31 not moved");
+        watching = 1'b1;
 
         // TRIM changed inside a conversion, SOC held high. The change waits
         // for the SOC edge that ends the frame.
