@@ -295,9 +295,12 @@ while condition < ncondition
       let failed = 1
     end
     let offsets[condition] = 1e3*(input_low + input_high)/2
+    * The repeat widens the interval by two probe steps, because a fresh
+    * transient with fewer frames before it can move a decision within a
+    * few uV of its threshold. Another draw would move it by millivolts.
     if condition = 0
-      let bracket_low = input_low
-      let bracket_high = input_high
+      let bracket_low = input_low - 0.02e-3
+      let bracket_high = input_high + 0.02e-3
     end
   end
   if check = 0

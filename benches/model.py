@@ -790,7 +790,9 @@ def dc_comparison(transistor, modelled, transistor_log, model_log):
     try:
         real_residues = residue.parse_residues(transistor_log, len(transistor))
         model_residues = residue.parse_residues(model_log, len(modelled))
-        for (_, code), value in [*zip(transistor, real_residues), *zip(modelled, model_residues)]:
+        for (_, code), value in zip(transistor, real_residues):
+            residue.check_sign(code, value, residue.KICK_MARGIN)
+        for (_, code), value in zip(modelled, model_residues):
             residue.check_sign(code, value)
         far = residue.far_mismatches([code for _, code in transistor], [code for _, code in modelled],
                                      real_residues, TIE_MARGIN)

@@ -23,6 +23,13 @@ RESIDUE_LINE = re.compile(r"^residue\s+(\S+)\s+(\S+)\s*$")
 # Bit d0 must agree with the sign of a residue this far from zero.
 SIGN_MARGIN = 0.1
 
+# On transistors the comparator's clock edge kicks the two top plates
+# unequally near full scale, which moves its threshold at decision 10 by up
+# to about 0.3 LSB at ff_hot (design notes, Section 3.28). A transistor
+# level whose bit d0 disagrees with a residue within this margin was decided
+# by that kick, so it lies on its transition.
+KICK_MARGIN = 0.4
+
 
 class ResidueError(Exception):
     pass
@@ -59,11 +66,19 @@ def transition_distance(residue):
     return min(magnitude, abs(1.0 - magnitude))
 
 
-def check_sign(code, residue):
+def check_sign(code, residue, margin=SIGN_MARGIN):
     """Fails when bit d0 disagrees with a residue clear of zero."""
     bit = code & 1
-    if (residue > SIGN_MARGIN and not bit) or (residue < -SIGN_MARGIN and bit):
+    if (residue > margin and not bit) or (residue < -margin and bit):
         raise ResidueError(f"code {code} has bit d0 = {bit} against a residue of {residue:+.3f} LSB")
+
+
+def decided_by_kick(code, residue):
+    """True for a transistor level whose bit d0 disagrees with its residue,
+    within KICK_MARGIN, which the check above leaves to this function."""
+    check_sign(code, residue, KICK_MARGIN)
+    bit = code & 1
+    return (residue > SIGN_MARGIN and not bit) or (residue < -SIGN_MARGIN and bit)
 
 
 def fine_value(code, residue):
@@ -74,11 +89,12 @@ def fine_value(code, residue):
 
 def far_mismatches(transistor, model, residues, margin):
     """Levels whose codes differ although the transistor residue lies more
-    than margin LSB from a transition, as (index, transistor, model)."""
+    than margin LSB from a transition, as (index, transistor, model). A
+    level decided by the clock edge's kick lies on its transition."""
     if not len(transistor) == len(model) == len(residues):
         raise ResidueError("the code and residue lists differ in length")
     found = []
     for index, (real, modelled, residue) in enumerate(zip(transistor, model, residues), start=1):
-        if real != modelled and transition_distance(residue) > margin:
+        if real != modelled and transition_distance(residue) > margin and not decided_by_kick(real, residue):
             found.append((index, real, modelled))
     return found

@@ -77,14 +77,30 @@ class Mismatches(unittest.TestCase):
         self.assertEqual(found, [(1, 16, 17)])
 
     def test_both_orders(self):
-        found = residue.far_mismatches([550, 16], [551, 16], [0.6, -0.28], 0.25)
-        self.assertEqual(found, [(1, 550, 551)])
-        found = residue.far_mismatches([16, 550], [16, 551], [-0.28, 0.6], 0.25)
-        self.assertEqual(found, [(2, 550, 551)])
+        found = residue.far_mismatches([551, 16], [552, 16], [0.6, -0.28], 0.25)
+        self.assertEqual(found, [(1, 551, 552)])
+        found = residue.far_mismatches([16, 551], [16, 552], [-0.28, 0.6], 0.25)
+        self.assertEqual(found, [(2, 551, 552)])
 
     def test_edge_near_one_is_excused(self):
         self.assertEqual(residue.far_mismatches([459], [460], [0.942], 0.25), [])
-        self.assertEqual(residue.far_mismatches([459], [460], [-0.7], 0.25), [(1, 459, 460)])
+        self.assertEqual(residue.far_mismatches([458], [459], [-0.7], 0.25), [(1, 458, 459)])
+
+    def test_level_decided_by_the_kick_is_a_tie(self):
+        self.assertTrue(residue.decided_by_kick(997, -0.29))
+        self.assertTrue(residue.decided_by_kick(996, 0.3))
+        self.assertFalse(residue.decided_by_kick(997, -0.05))
+        self.assertFalse(residue.decided_by_kick(996, -0.3))
+        found = residue.far_mismatches([997, 551], [996, 552], [-0.29, 0.6], 0.25)
+        self.assertEqual(found, [(2, 551, 552)])
+        found = residue.far_mismatches([551, 997], [552, 996], [0.6, -0.29], 0.25)
+        self.assertEqual(found, [(1, 551, 552)])
+
+    def test_kick_beyond_its_margin_fails(self):
+        with self.assertRaises(residue.ResidueError):
+            residue.decided_by_kick(997, -0.5)
+        with self.assertRaises(residue.ResidueError):
+            residue.far_mismatches([996], [997], [0.6], 0.25)
 
     def test_unequal_lengths_fail(self):
         with self.assertRaises(residue.ResidueError):
