@@ -214,8 +214,10 @@ conversion step by about half, so fullscale at tt took 228 s of CPU against
 156 s before the trim, with the same codes within a few LSB (fullscale, tt,
 extracted blocks, signoff sim of 2026-12-26, both runs side by side). The
 selection is now in the controller, which takes GO as TRIM_GO, and the trim
-lines join the CDAC halves from the bridge. The same run then read 4878
-circuit equations against 5746 and a load time of 146 s against 252 s.
+lines join the CDAC halves from the bridge. Runs of the same bench with
+ngspice's resource report read 4878 circuit equations and 146 s of load
+time for the present top level, against 5746 and 252 s with the muxes,
+run at different times of the day's load.
 
 2. Controller and co-simulation
 ===============================
