@@ -9,7 +9,7 @@ housekeeping monitor of optical-link transceivers. Its comparator works in the
 time domain: a current-starved voltage-to-time converter pair races into a
 cross-coupled time-to-digital latch. The input offset of that comparator is the
 figure that matters most, so a test mode lets production test measure it on
-every die.
+every die, and a six-bit trim on the top plates lets it null the offset.
 
 Each input is sampled through an LVT select transmission gate and a sampling
 transmission gate with a bootstrapped NMOS gate onto the top plate of its half
@@ -203,6 +203,7 @@ trim_timer row from the signoff run of signoff/trim_timer.toml of
 | SOC | in | Start of conversion or test burst, sampled in clock 13 |
 | TEST | in | Test mode, must be driven |
 | TCOUNT[6:0] | in | Test decisions a burst, 4 to 64 |
+| TRIM[5:0] | in | Offset trim code, two's complement, taken with SOC, 0 after reset |
 | D[9:0], EOC | out | Result and its strobe |
 | UNRES | out | A decision of this result or this test strobe was unresolved |
 | TM_BIT, TM_STROBE, TM_DONE | out | Test decision stream |
@@ -217,6 +218,13 @@ and must reject every burst in which UNRES came with a strobe. At a change
 between conversion and test, both select TGs are open for one clock before
 the new one closes, and both are open in reset, so the two pin pairs are
 never joined.
+
+TRIM moves both top plates in opposite directions by a capacitor ratio,
+about 50 ns after the hold edge, when the trim timer raises GO. A code k
+corrects k + 1/2 steps of about 0.18 mV. The tester bisects TRIM over six
+bursts of 64 decisions with the test pins at zero difference, keeping each
+probe whose burst reads mostly 0, and takes the next code up. The datasheet
+(Section 9.3) gives the procedure.
 
 ## 4. Use
 
