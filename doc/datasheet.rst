@@ -311,7 +311,10 @@ sets. VREF and the clock come from the testbench at each corner.
 
 Unless a table says otherwise, the figures come from the CI run of
 2026-12-26 on commit 4724250 (``.ci/run`` on a clean clone of main), in which
-every analog block is simulated as its extracted layout. The run ended
+every analog block is simulated as its extracted layout. The offset trim
+came after that run. The CI run of 2026-12-26 on commit e93a6f1 simulates
+it, and the README gives every figure of that run, the trim's in Section
+4.8 here. The run ended
 SIGNOFF OPEN for the converter, with only the rows of Section 11 unmet, and
 SIGNOFF PASS for each of the five block configurations. The netlist column
 names what was simulated:
@@ -440,11 +443,12 @@ The converter figures are listed below.
      - 0
      -
      - converter, model
-   * - Model SNDR against the transistors' on the 16-frame sine record
+   * - Model SNDR against the transistors' on the 16-frame sine record,
+       CI run of 2026-12-26 on commit e93a6f1
      - sine
      - 0.5
      -
-     - 1.08
+     - 0.34
      -
      - dB
      - converter, model
@@ -925,6 +929,116 @@ signoff/trim_timer.toml of 2026-12-26.
      - 46.7
      - 12.7
 
+4.8 Offset trim
+---------------
+
+The trim figures are listed below. They come from the CI run of 2026-12-26
+on commit e93a6f1, unlike the tables above. The trim bench holds the
+sampling path, both CDAC halves with their trim, the drawn timer and the
+comparator apart, and refers each move to the input by the hold gain of the
+same run. The testmode bench runs the tester's bisection of Section 9.3 on
+each of its two mismatch samples with bursts of 4 decisions, because the
+transient carries no noise, and then reads the trimmed 50% point in steps
+of 1/16 mV. The model runs the same bisection with bursts of 64 decisions
+and its comparator noise on 1000 dies whose offsets spread evenly over
++-5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 16 9 9 9 6 11
+
+   * - Figure
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - Step, smallest of the code pairs -32/-31, -1/0, 0/1 and 30/31
+     - trim
+     - at least 0.17
+     - 0.186
+     - 0.186
+     - 0.186
+     - mV
+     - path
+   * - Step, largest of the same pairs
+     - trim
+     - 0.25
+     - 0.198
+     - 0.206
+     - 0.191
+     - mV
+     - path
+   * - Range at codes 31 and -32, each way
+     - trim
+     - at least 5
+     - 5.71
+     - 5.74
+     - 5.66
+     - mV
+     - path
+   * - Step at 0.1, 0.6 and 1.1 V against VREF C_eff/(C_T + Cp) from an AC
+       run of the same netlist, worst
+     - trim
+     - 2
+     - 0.45
+     - 0.35
+     - 0.57
+     - %
+     - path
+   * - Largest error of the carry steps into bits 1 to 4
+     - trim
+     - 0.5
+     - 0.074
+     -
+     -
+     - step
+     - path
+   * - Hold edge to the trim move (GO), latest frame
+     - trim
+     - 100
+     -
+     - 80.8
+     -
+     - ns
+     - path
+   * - 50% point left by the tester's bisection, two samples
+     - testmode
+     - 0.25
+     - 0.094, 0.094
+     - 0.094, 0.031
+     - 0.031, 0.031
+     - mV
+     - converter
+   * - Largest 50% point left by the bisection over 1000 dies, with noise
+     - model
+     - 0.25
+     - 0.239
+     - 0.222
+     - 0.244
+     - mV
+     - model
+   * - Step of the model, from its netlist shares
+     - model
+     -
+     - 0.185
+     - 0.185
+     - 0.185
+     - mV
+     - model
+
+The drift of a trimmed die is taken on the tt process on two mismatch
+samples. Each is trimmed at 27 C and 1.8 V by the same bisection on the
+path with the comparator deciding, and its 50% point is read to 0.01 mV at
+-40 C and 1.62 V and at 85 C and 1.98 V with the same code. The larger change
+was 0.005 mV for the first sample and 0.055 mV for the second, against
+0.25 mV (drift bench, same CI run). The trim adds about 26 fF to each top
+plate. With it the top-plate parasitic read 0.0187, 0.0164 and 0.0217 of
+C_T at tt, ss_cold and ff_hot in the same run (cdac_step, converter),
+against 0.025.
+
 5. Input range and gain error
 =============================
 
@@ -1306,11 +1420,3 @@ reason, and the CI run printed each as unmet.
        attempt 1: thick oxide in the bootstrap", "attempt 2: a driver pair
        for each select TG and a slow boost" and "attempt 3: wider clamp
        devices").
-   * - Model SNDR against the transistors on the 16-frame sine at ss_cold
-     - 1.08 dB against 0.5 dB (60.87 dB in the model, 61.95 dB on the
-       converter). 14 of the 16 codes agree, and the two that differ lie
-       within 0.05 LSB of a transition on transistors, which a 16-frame
-       record turns into a dB. The best gap before the model carried the
-       hold gain was 0.82 dB (sine, ss_cold, extracted core, 2026-12-25).
-       Four attempts are recorded in the design notes, Sections 6.10 and
-       6.12.

@@ -615,8 +615,8 @@ power budgets that belong to the power-down mode, which is not built yet.
        floating source strip, made -71.8 dBc (design notes, Section 1.12).
        The model joins its comparator after the hold in the same way.
      - conversion_distortion and model_sine_agreement at ss_cold, the
-       latter pending with four attempts (design notes, Sections 6.10 and
-       6.12)
+       latter met at 0.34 dB in the CI run of 2026-12-26 on commit e93a6f1
+       after four attempts (design notes, Sections 6.10 and 6.12)
 
 The table below gives the figures behind each fix. After is the CI run of
 2026-12-26 on commit 4724250 with every analog block extracted, and before

@@ -121,36 +121,44 @@ signoff/trim_timer.toml, 2026-12-26).
 ## 2. Results
 
 The table below gives every figure from the CI run (`.ci/run` on a clean
-clone of main) of 2026-12-26 on commit 4724250. Every analog block is its
+clone of main) of 2026-12-26 on commit e93a6f1. Every analog block is its
 extracted layout (capacitance only) in every bench, and the top level and
 kit buffers are schematics. The model rows come from the real-number model
 with this corner's parameters. Offset sigma is taken over 30 fixed-seed
-mismatch samples a corner.
+mismatch samples a corner, and the offset before trim is the comparator
+core's.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Comparator offset sigma | offset | at most 3 (stretch 1.5) | 1.170 | 1.169 | 1.165 | mV |
+| Comparator offset sigma, before trim | offset | at most 3 (stretch 1.5) | 1.170 | 1.169 | 1.165 | mV |
 | Comparator offset with no mismatch | offset | at most 0.5 | 0.068 | 0.049 | 0.088 | mV |
+| Offset left by the tester's trim, two samples | testmode | at most 0.25 | 0.094, 0.094 | 0.094, 0.031 | 0.031, 0.031 | mV |
+| Largest offset left by the trim over 1000 dies, with noise (model) | model | at most 0.25 | 0.239 | 0.222 | 0.244 | mV |
+| Drift of a die trimmed at 27 C and 1.8 V, tt process, two samples | drift | at most 0.25 | 0.005, 0.055 | | | mV |
+| Trim step, smallest / largest of the code pairs -32/-31, -1/0, 0/1, 30/31 | trim | 0.17 to 0.25 | 0.186 / 0.198 | 0.186 / 0.206 | 0.186 / 0.191 | mV |
+| Trim range at codes 31 and -32 | trim | at least 5 each way | 5.71 | 5.74 | 5.66 | mV |
+| Trim step at 0.1, 0.6 and 1.1 V against VREF C_eff/(C_T + Cp) | trim | at most 2 | 0.45 | 0.35 | 0.57 | % |
+| Hold edge to the trim move (GO) | trim | at most 100 at ss_cold | | 80.8 | | ns |
 | 1 mV decided correctly, both signs | decide | 1 | 1 | 1 | 1 | |
 | Clock edge to valid at 1 mV | decide | at most 178.5 | 29.9 | 124.7 | 14.6 | ns |
-| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.52 | 0.39 | 0.43 | LSB |
+| Code error, eight DC levels | adc_dc | at most 2 at tt, 3 at every corner | 0.51 | 0.43 | 0.50 | LSB |
 | Unresolved decisions, all conversions | adc_dc | 0 | 0 | 0 | 0 | |
-| Slowest clock edge to valid, all decisions | adc_dc | at most 178.5 | 30.6 | 128.4 | 15.2 | ns |
-| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 9.25 | 8.12 | 13.49 | uW |
-| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0.25, 0.25 | 0.25, 0 | 0.25, 0.25 | mV |
-| Current into the idle pin pair at a change of mode, two samples | testmode | at most 100 | 16.9, 16.6 | 10.8, 11.4 | 17.9, 17.9 | uA |
+| Slowest clock edge to valid, all decisions | adc_dc | at most 178.5 | 30.6 | 128.3 | 15.1 | ns |
+| Power, VDDA and VREF at 200 kS/s | adc_dc | at most 20 at tt | 9.35 | 8.19 | 14.25 | uW |
+| Test-mode 50% point against the 511-to-512 transition, two samples | testmode | at most 1 | 0.25, 0.25 | 0, 0.25 | 0.25, 0 | mV |
+| Current into the idle pin pair at a change of mode, two samples | testmode | at most 100 | 15.8, 16.1 | 10.7, 10.7 | 18.2, 17.8 | uA |
 | Comparator input-referred noise (estimate from .noise) | noise | at most 0.3 | 0.168 | 0.121 | 0.206 | mV |
-| Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 10 / 1013 | 11 / 1012 | 10 / 1014 | |
-| Top-plate parasitic over C_T | cdac_step | at most 0.025 | 0.0153 | 0.0132 | 0.0182 | |
-| Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.05 | | dBc |
-| Third harmonic through the conversion, 87.5 kHz sine, 16 frames | sine | at most -72 | | -73.86 | | dBc |
+| Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 9 / 1015 | 9 / 1014 | 8 / 1016 | |
+| Top-plate parasitic over C_T, trim included | cdac_step | at most 0.025 | 0.0187 | 0.0164 | 0.0217 | |
+| Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.02 | | dBc |
+| Third harmonic through the conversion, 87.5 kHz sine, 16 frames | sine | at most -72 | | -74.34 | | dBc |
 | Largest drain-source / gate-channel voltage, thin oxide | stress | at most 1.98 (unmet) | 1.817 / 1.819 | 1.636 / 1.652 | 1.995 / 2.003 | V |
-| Code error, controller clock 1.6 ns behind CLK | adc_dc_late | at most 3 at ff_hot | | | 0.43 | LSB |
-| SNDR, 99.8 kHz sine at full scale minus 1 dB (model) | model | at least 56 (stretch 59) | 60.55 | 60.46 | 60.18 | dB |
-| Model against transistors, DC code set | model | at most 1 | 1 | 0 | 0 | LSB |
+| Code error, controller clock 1.6 ns behind CLK | adc_dc_late | at most 3 at ff_hot | | | 0.50 | LSB |
+| SNDR, 99.8 kHz sine at full scale minus 1 dB (model) | model | at least 56 (stretch 59) | 60.48 | 60.54 | 60.19 | dB |
+| Model against transistors, DC code set | model | at most 1 | 1 | 0 | 1 | LSB |
 | Levels whose codes differ more than 0.25 LSB from a transition | model | 0 | 0 | 0 | 0 | |
-| Model SNDR against the transistors' on the 16-frame sine | sine | at most 0.5 (unmet) | | 1.08 | | dB |
-| DNL / INL of the model, ramp histogram | model | DNL at most 0.5 at tt | 0.28 / 0.40 | 0.28 / 0.29 | 0.31 / 0.39 | LSB |
+| Model SNDR against the transistors' on the 16-frame sine | sine | at most 0.5 | | 0.34 | | dB |
+| DNL / INL of the model, ramp histogram | model | DNL at most 0.5 at tt | 0.28 / 0.34 | 0.28 / 0.33 | 0.31 / 0.37 | LSB |
 
 The controller's own figures from the same run are below. The flow's figures
 are the worse of its slow and fast corners, with a 5% derate.
@@ -158,11 +166,11 @@ are the worse of its slow and fast corners, with a 5% derate.
 | Figure | Bench | Limit | Value | Unit |
 |---|---|---|---|---|
 | Controller bench failures, unknown outputs | logic | 0 | 0, 0 | |
-| Setup slack | flow | at least 0 | 4.96 | ns |
-| Hold slack | flow | at least 0 | 0.12 | ns |
+| Setup slack | flow | at least 0 | 6.28 | ns |
+| Hold slack | flow | at least 0 | 0.13 | ns |
 | Detailed-route violations | flow | 0 | 0 | |
-| Logic power, ff corner, default activity | flow | reported | 29.9 | uW |
-| Clock insertion delay, ss corner | flow | at most 1.1 | 1.02 | ns |
+| Logic power, ff corner, default activity | flow | reported | 39.8 | uW |
+| Clock insertion delay, ss corner | flow | at most 1.1 | 1.01 | ns |
 
 The power at ss_cold and ff_hot is printed by the same run but judged only at
 tt. At ff_hot it was 22.86 uW in the CI run of 2026-12-25 on commit 6c322c1,
@@ -175,10 +183,7 @@ in the same CI run: zero errors in the kit's KLayout deck and in Magic's
 full rules, an LVS match in netgen, and the block's own row on its
 extraction at all three corners. Its neighbours are schematics in those
 runs. The table gives the row's worst figure and the block's area and
-extracted wiring. The cdac_half row comes from the signoff run of
-signoff/cdac_half.toml of 2026-12-26, with the trim drawn, and the
-trim_timer row from the signoff run of signoff/trim_timer.toml of
-2026-12-26.
+extracted wiring.
 
 | Block | Own row | Limit | Worst figure | Area, um2 | Wiring, fF |
 |---|---|---|---|---|---|
@@ -325,15 +330,16 @@ about 95 minutes, within the 120 minutes of CI.
 
 ## 6. Open items
 
-Every part of the specification is built, and every locked row is met. Three
+Every part of the specification is built, and every locked row is met. Two
 own rows are measured misses and stand in signoff/pending. The drain-source
 and gate-channel stress of the switch's thin-oxide devices at ff_hot read
 1.995 V and 2.003 V against 1.98 V, which equals the supply there. Both rows
-are out of reach with their three recorded attempts in doc/attempts. The
-model's SNDR on the 16-frame sine at ss_cold lies 1.08 dB from the
-transistors' against 0.5 dB. 14 of the 16 codes agree, and the two that
-differ lie within 0.05 LSB of a transition on transistors (design notes,
-Sections 6.10 and 6.12).
+are out of reach with their three recorded attempts in doc/attempts.
+
+The CI run is over its budget of 200 CPU minutes (Section 5). The trim added
+about a third to the cost of every converter bench and 60% to a testmode
+run, whose samples now run the tester's bisection (design notes, Sections
+1.14 and 3.27).
 
 The first conversion after 1 ms of idle is run by `make idle` outside CI. In
 its run of 2026-12-26 at ff_hot, with every analog block extracted, it read
