@@ -248,8 +248,8 @@ The make targets are listed below.
 | Target | What it prints | CPU minutes |
 |---|---|---|
 | all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch, bias, gate and trim timer into build/layout | under 0.5 |
-| typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 6 |
-| corners | the same at tt, ss_cold and ff_hot | 17 |
+| typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 9 |
+| corners | the same at tt, ss_cold and ff_hot | 26 |
 | offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 6.5 |
 | core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | under 0.5 |
 | cdac | DRC, LVS and extraction of the drawn CDAC half, its top-plate row at every corner and its LVS fault (signoff run of signoff/cdac_half.toml) | under 0.5 |
@@ -257,8 +257,8 @@ The make targets are listed below.
 | bias | the same for the bias with its VTC sensitivity row, the core on its schematic (signoff/bias.toml) | under 0.5 |
 | gate | the same for the comparator gate with its closing row, the top plates and core on their schematics (signoff/comparator_gate.toml) | under 1 |
 | timer | the same for the trim timer with its two delay rows, the bias on its schematic (signoff/trim_timer.toml) | under 1 |
-| testmode | test-mode 50% point against the 511-to-512 transition at tt, two mismatch samples | 15 |
-| model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb and dnl_lsb, with the block figures behind them | 8.2 |
+| testmode | test-mode 50% point against the 511-to-512 transition and the tester's trim at tt, two mismatch samples | 36 |
+| model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb, dnl_lsb and the trim residual over 1000 dies, with the block figures behind them | 9.3 |
 | sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 12.5 |
 | flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 3 |
 | layout, plot | draws every block, renders doc/NAME_layout.png for each | under 0.5 |
@@ -267,10 +267,9 @@ The make targets are listed below.
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI | 109 |
 | logic, check | the controller bench around the model in Icarus; check adds the unit tests | under 0.5 |
 
-The CPU minutes of model and sine are from time(1) around their signoff sim
-runs of 2026-12-26 (model at tt, sine at ss_cold), idle from its run of
-that day, and the others from the run times of the last CI run
-(Section 5), one ngspice thread a run.
+The CPU minutes of sine are from time(1) around its signoff sim run of
+2026-12-26 at ss_cold, idle from its run of that day, and the others from
+the run times of the last CI run (Section 5), one ngspice thread a run.
 
 The controller's flow (flow/config.mk and flow/constraint.sdc) takes its
 Liberty at two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V.
@@ -295,38 +294,40 @@ CI runs `.ci/run`, which builds from source, runs `make check`, runs
 
 ## 5. Run time
 
-The table gives the time of each bench in the CI run of 2026-12-26 on commit
-01cedba, the last clean-clone run, summed over its runs from the first and
-last file of each run's folder. That run gave exactly the figures of the run
-on commit 4724250 that Section 2 quotes, with the testmode deck on KLU.
-Every ngspice run is one thread, and signoff ran about eight at once on 8
-cores, so the figures are close to CPU minutes. The model and sine commands
-run their transistor set beside their block runs, so for part of their time
-they use two threads. The runs sum to 178.9 minutes, longest first below.
-The CPU time of the whole run, from time(1) around `.ci/run` with builds,
-unit tests and signoff itself, was 182.0 minutes (10831 s user and 91 s
-system) in 36.2 minutes of wall time. On a 2-core machine this comes to
-about 95 minutes, within the 120 minutes of CI.
+The table gives the time of each bench in the CI run of 2026-12-26 on
+commit e93a6f1, the last clean-clone run, summed over its runs from the
+first and last file of each run's folder. Every ngspice run is one thread,
+and signoff ran about eight at once on 8 cores, so the figures are close to
+CPU minutes. The model and sine commands run their transistor set beside
+their block runs, so for part of their time they use two threads. The runs
+sum to 297.2 minutes, longest first below. The CPU time of the whole run,
+from time(1) around `.ci/run` with builds, unit tests and signoff itself,
+was 302.7 minutes (18054 s user and 110 s system) in 57.4 minutes of wall
+time. On a 2-core machine this comes to about 150 minutes, over the 120
+minutes of CI, and the run is over its budget of 200 CPU minutes (Section
+6).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| testmode | 6 (2 samples a corner) | 45.5 |
-| model | 3 | 26.0 |
-| adc_dc | 3 (one a corner) | 17.3 |
-| offset | 93 (nominal and 30 samples a corner) | 16.4 |
-| sine | 1 (ss_cold) | 13.7 |
-| fault gate_join_select (sine at ss_cold) | 1 | 11.2 |
-| tracking | 1 (ss_cold) | 8.9 |
-| fullscale | 3 | 7.8 |
-| adc_dc_late (delayed clock at ff_hot) | 1 | 7.3 |
-| powerup | 3 | 7.1 |
-| fault cdac_group_units (model at tt) | 1 | 5.6 |
-| hold_idle | 3 | 3.7 |
-| flow (two threads) | 1 | 2.7 |
-| stress | 3 | 2.1 |
-| block configurations (core, CDAC half, switch, bias, gate) | 17 | 1.9 together |
-| switch, noise, decide, cdac_step | 3 each | 1.6 together |
-| vtc_op, logic, and the faults on vtc_op and logic | 3, 1, 3 and 1 | 0.2 together |
+| testmode | 6 (2 samples a corner) | 106.8 |
+| model | 3 | 27.8 |
+| adc_dc | 3 (one a corner) | 25.7 |
+| sine | 1 (ss_cold) | 19.3 |
+| fault gate_join_select (sine at ss_cold) | 1 | 17.7 |
+| offset | 93 (nominal and 30 samples a corner) | 16.9 |
+| tracking | 1 (ss_cold) | 13.3 |
+| powerup | 3 | 10.8 |
+| adc_dc_late (delayed clock at ff_hot) | 1 | 10.2 |
+| fullscale | 3 | 9.9 |
+| drift | 2 (samples at tt) | 9.8 |
+| fault cdac_group_units (model at tt) | 1 | 8.7 |
+| trim | 3 | 5.5 |
+| hold_idle | 3 | 3.6 |
+| stress | 3 | 2.6 |
+| flow (two threads) | 1 | 2.5 |
+| fault trim_timer_capacitor (trim at ss_cold) | 1 | 2.1 |
+| block configurations (core, CDAC half, switch, bias, gate, timer) | 18 | 2.6 together |
+| switch, noise, decide, cdac_step, vtc_op, logic and the faults on vtc_op and logic | | 1.4 together |
 
 ## 6. Open items
 
