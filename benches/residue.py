@@ -66,19 +66,23 @@ def transition_distance(residue):
     return min(magnitude, abs(1.0 - magnitude))
 
 
+def disagrees(code, residue, margin):
+    """True when bit d0 disagrees with a residue more than margin from zero."""
+    bit = code & 1
+    return (residue > margin and not bit) or (residue < -margin and bit)
+
+
 def check_sign(code, residue, margin=SIGN_MARGIN):
     """Fails when bit d0 disagrees with a residue clear of zero."""
-    bit = code & 1
-    if (residue > margin and not bit) or (residue < -margin and bit):
-        raise ResidueError(f"code {code} has bit d0 = {bit} against a residue of {residue:+.3f} LSB")
+    if disagrees(code, residue, margin):
+        raise ResidueError(f"code {code} has bit d0 = {code & 1} against a residue of {residue:+.3f} LSB")
 
 
 def decided_by_kick(code, residue):
     """True for a transistor level whose bit d0 disagrees with its residue,
     within KICK_MARGIN, which the check above leaves to this function."""
     check_sign(code, residue, KICK_MARGIN)
-    bit = code & 1
-    return (residue > SIGN_MARGIN and not bit) or (residue < -SIGN_MARGIN and bit)
+    return disagrees(code, residue, SIGN_MARGIN)
 
 
 def fine_value(code, residue):
