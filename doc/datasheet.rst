@@ -114,7 +114,8 @@ The pins of the converter are listed below.
      - 2.8 MHz clock
    * - RST_N
      - in
-     - Reset, active low
+     - Reset, active low, held low at power-up until VDDD and CLK are
+       stable (Section 2.4)
    * - SOC
      - in
      - Start of a conversion or of a test burst
@@ -232,6 +233,10 @@ RST_N low resets the controller asynchronously. In reset the switch holds,
 both select TGs are open, the CDAC is at midscale, the trim code is 0 and
 every output is low. The switch also holds in idle, which keeps its boost
 capacitor charged for the first frame.
+
+RST_N must be held low while the supplies come up and released only once
+VDDD and CLK are stable. The controller's flops can power up in a state that
+only RST_N leaves, in which SOC starts nothing and no EOC or TM_STROBE comes.
 
 RST_N is released through a two-flop synchroniser on the rising edge of
 CLK, so the controller leaves reset on the second rising edge after RST_N
@@ -377,15 +382,16 @@ The converter figures are listed below.
      - 15.2
      - ns
      - converter
-   * - Codes at -1.164 V and +1.164 V
+   * - Codes at -1.164 V and +1.164 V, CI run of 2026-12-26 on commit
+       e93a6f1, with the trim
      - fullscale
      - not 0, not 1023
-     - 10, 1013
-     - 11, 1012
-     - 10, 1014
+     - 9, 1015
+     - 9, 1014
+     - 8, 1016
      -
      - converter
-   * - Tracking distortion, 99 kHz full-scale sine
+   * - Tracking distortion, 99 kHz full-scale sine, 100 ohm source a pin
      - tracking
      - -70
      -
@@ -478,11 +484,18 @@ The converter figures are listed below.
      - model
 
 The idle figure is from its run of 2026-12-26 at ff_hot outside CI (signoff
-sim of idle on commit 4724250, every analog block extracted). Tracking
-distortion is judged at ss_cold only, where the sampling path has its
-highest resistance. The third harmonic of the converter is largest at
-ss_cold, so the sine bench runs there only. It runs the transistor record and the model's record of the same
-16 frames, both without device noise, and the SNDR of the two must agree
+sim of idle on commit 4724250, every analog block extracted).
+
+The tracking row holds for the bench's source of 100 ohm a pin, and with
+that source it is judged at ss_cold only, where the sampling path has its
+highest resistance. With 1 kohm a pin the tracking distortion misses -70 dBc
+at every corner and is worst at ff_hot, where it read -65.54 dBc (tracking
+deck with 1 kohm a pin, path netlist, signoff sim at ff_hot of 2026-12-26 on
+commit 37455b9, outside CI).
+
+The third harmonic of the converter is largest at ss_cold, so the sine bench
+runs there only. It runs the transistor record and the model's record of the
+same 16 frames, both without device noise, and the SNDR of the two must agree
 within 0.5 dB. They read 61.95 dB on transistors and 60.87 dB in the model,
 which misses the limit (Section 11).
 
@@ -1051,17 +1064,56 @@ joined, the converted differential range is
    range = 2.4 V * C_T / (C_T + Cp - C_g).
 
 The gain error is range / 2.4 V - 1, and one LSB is range / 1024. Inputs
-beyond the range read 0 or 1023. The table gives the range from the top-plate
-AC runs of the model bench, which measure C_T, Cp and C_g on the converter
-netlist, and as a check the range implied by the two codes of the fullscale
-bench, which span 2.328 V. Both come from the CI run. The check is good to
-about one code in 1000, or 0.1%.
+beyond the range read 0 or 1023.
+
+The range of the design as it ships is taken from the two codes of the
+fullscale bench, which span 2.328 V, in the CI run of 2026-12-26 on commit
+e93a6f1, the first with the offset trim. With one code read at each end these
+figures are good to about 0.1%. They are given in the table below.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
    * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Codes at -1.164 V and +1.164 V (fullscale)
+     - 9, 1015
+     - 9, 1014
+     - 8, 1016
+     -
+   * - Range
+     - 2.370
+     - 2.372
+     - 2.365
+     - V
+   * - Gain error
+     - -1.27
+     - -1.17
+     - -1.46
+     - percent
+   * - LSB
+     - 2.314
+     - 2.316
+     - 2.310
+     - mV
+
+The trim's bridge capacitor is sampled with the signal but takes no part in
+the steps, so it adds to Cp. It lowers the range by 0.3 to 0.4%, from the
+fullscale codes of the two tables. The top-plate figures of the model bench
+(AC runs of C_T, Cp and C_g on the converter netlist) come from the CI run
+of Section 4.1, before the trim. The table below gives them with the range
+that the formula gives and, as a check, the range from the fullscale codes
+of the same run, which agree within about one code in 1000.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure, before the trim
      - tt
      - ss_cold
      - ff_hot
@@ -1091,11 +1143,6 @@ about one code in 1000, or 0.1%.
      - -0.85
      - -1.13
      - percent
-   * - LSB
-     - 2.320
-     - 2.324
-     - 2.317
-     - mV
    * - Codes at -1.164 V and +1.164 V (fullscale)
      - 10, 1013
      - 11, 1012
@@ -1106,14 +1153,9 @@ about one code in 1000, or 0.1%.
      - 2.382
      - 2.374
      - V
-   * - Gain error from the fullscale codes
-     - -0.97
-     - -0.77
-     - -1.07
-     - percent
 
-The least-squares line through the eight adc_dc levels at tt (Figure 2) has a
-slope of 430.6 codes per volt, a range of 2.378 V.
+The least-squares line through the eight adc_dc levels at tt of the same run
+(Figure 2) has a slope of 430.6 codes per volt, a range of 2.378 V.
 
 6. Driving the inputs
 =====================
@@ -1169,6 +1211,9 @@ which is joined only after the hold, so the limits err on the safe side.
 The limits hold for a full-scale step between two samples. An input that
 moves little between samples draws little charge, so a larger Rs still
 settles to 0.5 LSB as long as the step times exp(-t/tau) stays below it.
+
+These limits are for settling, not for distortion. The tracking distortion
+of Section 4.2 is met with 100 ohm a pin and missed with 1 kohm a pin.
 
 7. Power
 ========
@@ -1356,14 +1401,15 @@ offset.
 Figure 2 shows the codes of the eight adc_dc levels at the three corners
 with their least-squares lines, and the code error left after each. The
 lines give a range of 2.378 V at tt, 2.381 V at ss_cold and 2.373 V at
-ff_hot, and the code error is 0.52, 0.39 and 0.43 LSB.
+ff_hot, and the code error is 0.52, 0.39 and 0.43 LSB. These runs predate
+the offset trim, which lowers the range by 0.3 to 0.4% (Section 5).
 
 .. figure:: dc_transfer.png
 
    Figure 2. DC transfer and code error at tt, ss_cold and ff_hot, every
-   analog block extracted. From the adc_dc runs of the CI run of 2026-12-26
-   on commit 4724250, drawn by ``python3 doc/plots.py --plot dc`` on its
-   build folder.
+   analog block extracted, before the offset trim. From the adc_dc runs of
+   the CI run of 2026-12-26 on commit 4724250, drawn by
+   ``python3 doc/plots.py --plot dc`` on its build folder.
 
 Figure 3 shows the offset of each of the 30 mismatch samples at tt, with
 their mean of -0.180 mV and sigma of 1.170 mV, and the offset of -0.068 mV

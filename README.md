@@ -150,7 +150,7 @@ core's.
 | Comparator input-referred noise (estimate from .noise) | noise | at most 0.3 | 0.168 | 0.121 | 0.206 | mV |
 | Code at -1.164 V / +1.164 V | fullscale | not 0 / not 1023 | 9 / 1015 | 9 / 1014 | 8 / 1016 | |
 | Top-plate parasitic over C_T, trim included | cdac_step | at most 0.025 | 0.0187 | 0.0164 | 0.0217 | |
-| Tracking distortion, 99 kHz full-scale sine | tracking | at most -70 | | -73.02 | | dBc |
+| Tracking distortion, 99 kHz full-scale sine, 100 ohm source a pin | tracking | at most -70 | | -73.02 | | dBc |
 | Third harmonic through the conversion, 87.5 kHz sine, 16 frames | sine | at most -72 | | -74.34 | | dBc |
 | Largest drain-source / gate-channel voltage, thin oxide | stress | at most 1.98 (unmet) | 1.817 / 1.819 | 1.636 / 1.652 | 1.995 / 2.003 | V |
 | Code error, controller clock 1.6 ns behind CLK | adc_dc_late | at most 3 at ff_hot | | | 0.50 | LSB |
@@ -171,6 +171,10 @@ are the worse of its slow and fast corners, with a 5% derate.
 | Detailed-route violations | flow | 0 | 0 | |
 | Logic power, ff corner, default activity | flow | reported | 39.8 | uW |
 | Clock insertion delay, ss corner | flow | at most 1.1 | 1.01 | ns |
+
+The tracking distortion holds for the bench's 100 ohm source a pin. With
+1 kohm a pin it misses -70 dBc at every corner and is worst at ff_hot
+(datasheet, Section 4.2).
 
 The power at ss_cold and ff_hot is printed by the same run but judged only at
 tt. At ff_hot it was 22.86 uW in the CI run of 2026-12-25 on commit 6c322c1,
@@ -204,7 +208,7 @@ extracted wiring.
 | VDDA, VSSA | supply | 1.62 to 1.98 V |
 | VDDD, VSSD | supply | Logic supply |
 | CLK | in | 2.8 MHz |
-| RST_N | in | Asynchronous reset, active low |
+| RST_N | in | Asynchronous reset, active low, held low at power-up until VDDD and CLK are stable |
 | SOC | in | Start of conversion or test burst, sampled in clock 13 |
 | TEST | in | Test mode, must be driven |
 | TCOUNT[6:0] | in | Test decisions a burst, 4 to 64 |
