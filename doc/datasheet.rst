@@ -1402,7 +1402,7 @@ Figure 2 shows the codes of the eight adc_dc levels at the three corners
 with their least-squares lines, and the code error left after each. The
 lines give a range of 2.378 V at tt, 2.381 V at ss_cold and 2.373 V at
 ff_hot, and the code error is 0.52, 0.39 and 0.43 LSB. These runs predate
-the offset trim, which lowers the range by 0.3 to 0.4% (Section 5).
+the offset trim, which lowers the range (Section 5).
 
 .. figure:: dc_transfer.png
 
