@@ -283,6 +283,16 @@ so the first case expected code 31 while the controller still held code 0
 from the reset, and a correct controller failed (make logic of 2026-12-26).
 The check now expects code 0 before the first SOC.
 
+2.8 Mode state left only by reset
+---------------------------------
+
+The mode register is two bits with three used encodings. In the fourth,
+frame_end is never true, so SOC starts nothing and no EOC or TM_STROBE comes
+until RST_N is asserted (read from rtl/sar_ctrl.sv). Flops can power up
+there, and no bench meets it because every bench asserts RST_N. The
+datasheet now requires RST_N low while the supplies come up (Section 2.4 and
+the pin tables).
+
 3. Benches
 ==========
 
@@ -597,6 +607,16 @@ shifts of the trim put this level inside that band. The transistor residues
 now allow 0.4 LSB against bit d0, and a level whose bit disagrees with its
 residue counts as lying on its transition. The model's residues keep the
 0.1 LSB check.
+
+3.29 Source resistance of the tracking bench
+--------------------------------------------
+
+The tracking bench drives each pin through 100 ohm, and its row named no
+source, beside source resistances of up to 10 kohm in datasheet Section 6.
+With 1 kohm a pin the same deck read -65.54 dBc at ff_hot against -70 dBc
+(tracking deck with 1 kohm a pin, path netlist, signoff sim at ff_hot of
+2026-12-26 on commit 37455b9, outside CI). The row now names its 100 ohm
+source, and Section 6 gives its limits for settling only.
 
 4. Layout
 =========
