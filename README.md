@@ -121,7 +121,8 @@ signoff/trim_timer.toml, 2026-12-26).
 ## 2. Results
 
 The table below gives every figure from the CI run (`.ci/run` on a clean
-clone of main) of 2026-12-26 on commit e93a6f1. Every analog block is its
+clone of main) of 2026-12-26 on commit e93a6f1. The CI run on commit
+6be1ca4, with the same design, printed the same worst figure for every row. Every analog block is its
 extracted layout (capacitance only) in every bench, and the top level and
 kit buffers are schematics. The model rows come from the real-number model
 with this corner's parameters. Offset sigma is taken over 30 fixed-seed
@@ -252,27 +253,26 @@ The make targets are listed below.
 | Target | What it prints | CPU minutes |
 |---|---|---|
 | all | nothing; builds the controller for d_cosim and draws the core, CDAC half, switch, bias, gate and trim timer into build/layout | under 0.5 |
-| typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 9 |
-| corners | the same at tt, ss_cold and ff_hot | 26 |
-| offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 6.5 |
+| typ | adc_dc at tt: the codes of the eight levels, code error, power, unresolved decisions and slowest clock-to-VALID | 16.8 |
+| corners | the same at tt, ss_cold and ff_hot | 50.5 |
+| offset SEED=7 | offset sigma over 30 mismatch draws from seed 7 at tt, with the offset of each draw | 7.0 |
 | core | DRC, LVS and extraction of the drawn core and its decide row at every corner (signoff run of signoff/comparator_core.toml) | under 0.5 |
 | cdac | DRC, LVS and extraction of the drawn CDAC half, its top-plate row at every corner and its LVS fault (signoff run of signoff/cdac_half.toml) | under 0.5 |
 | switch | the same for the switch with its resistance row (signoff/sample_switch.toml) | under 1 |
 | bias | the same for the bias with its VTC sensitivity row, the core on its schematic (signoff/bias.toml) | under 0.5 |
 | gate | the same for the comparator gate with its closing row, the top plates and core on their schematics (signoff/comparator_gate.toml) | under 1 |
 | timer | the same for the trim timer with its two delay rows, the bias on its schematic (signoff/trim_timer.toml) | under 1 |
-| testmode | test-mode 50% point against the 511-to-512 transition and the tester's trim at tt, two mismatch samples | 36 |
-| model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb, dnl_lsb and the trim residual over 1000 dies, with the block figures behind them | 9.3 |
-| sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 12.5 |
-| flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 3 |
+| testmode | test-mode 50% point against the 511-to-512 transition and the tester's trim at tt, two mismatch samples | 65.8 |
+| model | the model bench at tt: sndr_db, agree_lsb, far_mismatches, inl_lsb, dnl_lsb and the trim residual over 1000 dies, with the block figures behind them | 17.1 |
+| sine | the sine bench at ss_cold: third harmonic of the converter on transistors as code plus residue, SNDR of transistors and model on the same 16 frames | 33.0 |
+| flow | the controller through ORFS on sky130hd from scratch in build/flow: setup and hold slack, route violations, logic power and clock insertion delay | 3.2 |
 | layout, plot | draws every block, renders doc/NAME_layout.png for each | under 0.5 |
 | plots PLOTS="vtc dc" | vtc_curve at tt, then the datasheet plots named in PLOTS (vtc, dc, offset, model) from the recorded runs; needs matplotlib | 2 and the runs it reads |
 | crossings | block benches at the four range crossings, outside CI | not timed |
 | idle | first conversion after 1 ms of idle at ff_hot, outside CI | 109 |
 | logic, check | the controller bench around the model in Icarus; check adds the unit tests | under 0.5 |
 
-The CPU minutes of sine are from time(1) around its signoff sim run of
-2026-12-26 at ss_cold, idle from its run of that day, and the others from
+The CPU minutes of idle are from its run of 2026-12-26, and the others from
 the run times of the last CI run (Section 5), one ngspice thread a run.
 
 The controller's flow (flow/config.mk and flow/constraint.sdc) takes its
@@ -299,39 +299,40 @@ CI runs `.ci/run`, which builds from source, runs `make check`, runs
 ## 5. Run time
 
 The table gives the time of each bench in the CI run of 2026-12-26 on
-commit e93a6f1, the last clean-clone run, summed over its runs from the
+commit 6be1ca4, the last clean-clone run, summed over its runs from the
 first and last file of each run's folder. Every ngspice run is one thread,
 and signoff ran about eight at once on 8 cores, so the figures are close to
 CPU minutes. The model and sine commands run their transistor set beside
 their block runs, so for part of their time they use two threads. The runs
-sum to 297.2 minutes, longest first below. The CPU time of the whole run,
+sum to 524.0 minutes, longest first below. The CPU time of the whole run,
 from time(1) around `.ci/run` with builds, unit tests and signoff itself,
-was 302.7 minutes (18054 s user and 110 s system) in 57.4 minutes of wall
-time. On a 2-core machine this comes to about 150 minutes, over the 120
+was 528.7 minutes (31524 s user and 195 s system) in 103.5 minutes of wall
+time. On a 2-core machine this comes to about 264 minutes, over the 120
 minutes of CI, and the run is over its budget of 200 CPU minutes (Section
-6).
+6). The same design took 302.7 CPU minutes in the CI run on commit e93a6f1
+on a faster machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| testmode | 6 (2 samples a corner) | 106.8 |
-| model | 3 | 27.8 |
-| adc_dc | 3 (one a corner) | 25.7 |
-| sine | 1 (ss_cold) | 19.3 |
-| fault gate_join_select (sine at ss_cold) | 1 | 17.7 |
-| offset | 93 (nominal and 30 samples a corner) | 16.9 |
-| tracking | 1 (ss_cold) | 13.3 |
-| powerup | 3 | 10.8 |
-| adc_dc_late (delayed clock at ff_hot) | 1 | 10.2 |
-| fullscale | 3 | 9.9 |
-| drift | 2 (samples at tt) | 9.8 |
-| fault cdac_group_units (model at tt) | 1 | 8.7 |
-| trim | 3 | 5.5 |
-| hold_idle | 3 | 3.6 |
-| stress | 3 | 2.6 |
-| flow (two threads) | 1 | 2.5 |
-| fault trim_timer_capacitor (trim at ss_cold) | 1 | 2.1 |
-| block configurations (core, CDAC half, switch, bias, gate, timer) | 18 | 2.6 together |
-| switch, noise, decide, cdac_step, vtc_op, logic and the faults on vtc_op and logic | | 1.4 together |
+| testmode | 6 (2 samples a corner) | 196.9 |
+| model | 3 | 51.7 |
+| adc_dc | 3 (one a corner) | 50.5 |
+| sine | 1 (ss_cold) | 33.0 |
+| fault gate_join_select (sine at ss_cold) | 1 | 32.8 |
+| tracking | 1 (ss_cold) | 24.9 |
+| offset | 93 (nominal and 30 samples a corner) | 20.9 |
+| drift | 2 (samples at tt) | 18.0 |
+| fullscale | 3 | 16.6 |
+| powerup | 3 | 16.3 |
+| adc_dc_late (delayed clock at ff_hot) | 1 | 16.1 |
+| fault cdac_group_units (model at tt) | 1 | 15.8 |
+| trim | 3 | 10.4 |
+| hold_idle | 3 | 4.1 |
+| block configurations (core, CDAC half, switch, bias, gate, timer) | 18 | 4.1 together |
+| flow (two threads) | 1 | 3.2 |
+| fault trim_timer_capacitor (trim at ss_cold) | 1 | 3.2 |
+| switch, noise, decide, cdac_step, vtc_op, logic and the faults on vtc_op and logic | | 2.8 together |
+| stress | 3 | 2.5 |
 
 ## 6. Open items
 
@@ -344,7 +345,8 @@ are out of reach with their three recorded attempts in doc/attempts.
 The CI run is over its budget of 200 CPU minutes (Section 5). The trim added
 about a third to the cost of every converter bench and 60% to a testmode
 run, whose samples now run the tester's bisection (design notes, Sections
-1.14 and 3.27).
+1.14 and 3.27). Run times also differ by up to a factor of two between
+machines, so signoff/thole_sar.toml doubles every bench's time-out.
 
 The first conversion after 1 ms of idle is run by `make idle` outside CI. In
 its run of 2026-12-26 at ff_hot, with every analog block extracted, it read
