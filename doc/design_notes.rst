@@ -618,6 +618,18 @@ With 1 kohm a pin the same deck read -65.54 dBc at ff_hot against -70 dBc
 2026-12-26 on commit 37455b9, outside CI). The row now names its 100 ohm
 source, and Section 6 gives its limits for settling only.
 
+3.30 Bench time-outs on a slower machine
+----------------------------------------
+
+A clean-clone CI run on commit 27606ce ended SIGNOFF FAIL without any row
+failing. Every testmode run and the sine run of the gate_join_select fault
+stopped at their 30-minute time-outs, and tracking finished 2 s inside its
+20 minutes. That machine ran each bench 1.2 to 2.0 times slower than the
+one the minutes were set on (adc_dc at tt 1008 s against 514 s on commit
+e93a6f1). signoff/thole_sar.toml now sets patience = 2, which doubles every
+time-out. The next clean-clone run, on commit 6be1ca4, ended SIGNOFF OPEN
+with the longest testmode run at 34.6 of its 60 minutes.
+
 4. Layout
 =========
 
