@@ -626,9 +626,10 @@ failing. Every testmode run and the sine run of the gate_join_select fault
 stopped at their 30-minute time-outs, and tracking finished 2 s inside its
 20 minutes. That machine ran each bench 1.2 to 2.0 times slower than the
 one the minutes were set on (adc_dc 47.9 minutes for its three corners
-against 25.7 in the CI run on commit e93a6f1). signoff/thole_sar.toml now sets patience = 2, which doubles every
-time-out. The next clean-clone run, on commit 6be1ca4, ended SIGNOFF OPEN
-with the longest testmode run at 34.6 of its 60 minutes.
+against 25.7 in the CI run on commit e93a6f1). signoff/thole_sar.toml now
+sets patience = 2, which doubles every time-out. The next clean-clone run,
+on commit 6be1ca4, ended SIGNOFF OPEN with the longest testmode run at 34.6
+of its 60 minutes.
 
 4. Layout
 =========

@@ -122,9 +122,9 @@ signoff/trim_timer.toml, 2026-12-26).
 
 The table below gives every figure from the CI run (`.ci/run` on a clean
 clone of main) of 2026-12-26 on commit e93a6f1. The CI run on commit
-6be1ca4, with the same design, printed the same worst figure for every row. Every analog block is its
-extracted layout (capacitance only) in every bench, and the top level and
-kit buffers are schematics. The model rows come from the real-number model
+6be1ca4, with the same design, printed the same worst figure for every row.
+Every analog block is its extracted layout (capacitance only) in every
+bench, and the top level and kit buffers are schematics. The model rows come from the real-number model
 with this corner's parameters. Offset sigma is taken over 30 fixed-seed
 mismatch samples a corner, and the offset before trim is the comparator
 core's.
